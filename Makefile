@@ -1,0 +1,43 @@
+# leeharv build and checks
+PYTHON ?= python3
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG = signoff/leeharv.toml
+
+.PHONY: all setup rtl harvest check tests signoff clean
+
+all: rtl
+
+setup:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+# sequencer: Icarus image for d_cosim and the kit-cell netlist for the transistor benches
+rtl: build/rtl/lh_seq.vvp build/rtl/lh_seq.spice
+
+build/rtl/lh_seq.vvp: rtl/lh_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/lh_seq.json: rtl/lh_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/rtl
+	OUT=build/rtl yosys -q -l build/rtl/synth.log -c scripts/synth_seq.tcl
+
+build/rtl/lh_seq.spice: build/rtl/lh_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
+
+# the main job: one harvest at the typical corner, with its figures
+harvest: setup rtl
+	signoff sim $(CONFIG) harvest_1v2 --corner tt
+
+# what CI runs
+check: tests signoff
+
+tests: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	signoff run $(CONFIG)
+	@echo "Open rows (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+lh_dcmp event bench, one delivery on each pin
+
+.param vpk=0.35 pol=0
+.param t1=10u t2={t1+9.93u} t3={t2+3u} t4={t3+0.5u} tr=10n
+
+* battery through 1 ohm, ramped, with meters on the cell pins
+Vsup vsup 0 pwl(0 0 2u {vdd})
+Rbatp vsup vbp_s 1
+Vmp vbp_s vbatp 0
+Rbat vsup vbat_s 1
+Vmbn vbat_s vbat_n 0
+Vmbi vbat_s vbat_i 0
+Vmpn vbatp vbatp_n 0
+Vmpi vbatp vbatp_i 0
+
+* transducer capacitor at its peak, inductor with its 5 ohm, pads
+Cpzt n1 pzt 20n ic={vpk*(1-2*pol)}
+Lh n1 n2 2m
+Rl n2 lx 5
+Cpadpz pzt 0 2p
+Cpadlx lx 0 2p
+Vmnn lx lx_c 0
+Vmni pzt pzt_c 0
+
+* gate and HOLD patterns for the delivering pin (a) and the held pin (b); as lh_drv does,
+* the delivering pin is grounded again once its DONE rises
+Va ga 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0 {t3} 0 {t3+tr} {vdd})
+Vb gb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
+Vha ha 0 pwl(0 {vdd} 3u {vdd} {3u+tr} 0 {t4} 0 {t4+tr} {vdd})
+Vhb hb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
+Bsn gsn_s 0 V = (1-pol)*max(v(ga), v(done_n)) + pol*v(gb)
+Bs1 gs1_s 0 V = pol*max(v(ga), v(done_i)) + (1-pol)*v(gb)
+Bhn hold_n 0 V = (1-pol)*v(ha) + pol*v(hb)
+Bhi hold_i 0 V = pol*v(ha) + (1-pol)*v(hb)
+* source resistance for edges near 20 ns into the switch gates
+Rsn gsn_s g_sn 5k
+Rs1 gs1_s g_s1 5k
+* lh_drv input load on the gate nets, estimate
+Cldn g_sn 0 0.2p
+Cldi g_s1 0 0.2p
+
+X1 pzt lx vbatp 0 g_s1 g_sn g_dn g_di lh_power
+XDN lx_c vbatp_n vbat_n 0 g_dn g_sn hold_n done_n on_n lh_dcmp
+XDI pzt_c vbatp_i vbat_i 0 g_di g_s1 hold_i done_i on_i lh_dcmp
+* lh_drv inputs on DONE and ON, estimate
+Cdn done_n 0 20f
+Cdi done_i 0 20f
+Con on_n 0 20f
+Coi on_i 0 20f
+
+.control
+set num_threads=1
+save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(done_n) v(done_i) v(hold_n) v(hold_i)
++ i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni) i(lh)
+
+let run = 0
+while run < 4
+  if run = 0
+    alterparam vpk=0.35
+    alterparam pol=0
+  end
+  if run = 1
+    alterparam pol=1
+  end
+  if run = 2
+    alterparam vpk=1.2
+    alterparam pol=0
+  end
+  if run = 3
+    alterparam pol=1
+  end
+  reset
+  tran 1n 24.5u uic
+
+  let vh = v(vbat_s)[length(v(vbat_s))-1]/2
+  let t2 = 10u + 9.93u
+  let t3 = t2 + 3u
+  let odd = run - 2*floor(run/2)
+  if odd = 0
+    let node = v(lx)
+    let gate = v(g_dn)
+    let done = v(done_n)
+    let ibat = i(vmbn)
+    let ibp = i(vmpn)
+    let inode = i(vmnn)
+  else
+    let node = v(pzt)
+    let gate = v(g_di)
+    let done = v(done_i)
+    let ibat = i(vmbi)
+    let ibp = i(vmpi)
+    let inode = i(vmni)
+  end
+
+  * idle current of both comparators between 8 and 9.9 us
+  let inwin = (time gt 8u) and (time lt 9.9u)
+  let iidle = (i(vmbn) + i(vmbi) + i(vmpn) + i(vmpi) + i(vmnn) + i(vmni)) * inwin
+  let idle_na = mean(iidle) / mean(inwin) * 1e9
+  echo "idle_na = $&idle_na"
+
+  * on delay from the node crossing VBATP to G_D at half swing
+  let over = node - v(vbatp)
+  meas tran tcross when over=0 rise=1 td=19.9u
+  meas tran tgate when gate=vh fall=1 td=19.9u
+  let on_delay_ns = (tgate - tcross)*1e9
+  echo "on_delay_ns = $&on_delay_ns"
+
+  * edges of G_D during the delivery window
+  let ev = (time gt 19.9u) and (time lt t3)
+  let hi = gate gt vh
+  let n = length(hi)
+  let step = abs(hi[1,n-1] - hi[0,n-2]) * ev[1,n-1]
+  let gate_edges = mean(step) * (n-1)
+  echo "gate_edges = $&gate_edges"
+
+  * forward and reverse charge through VBATP in the window
+  let idel = -i(vmp) * ev
+  let fwd = integ(idel * (idel gt 0))
+  let rev = integ(-idel * (idel lt 0))
+  let nf = length(fwd)
+  let reverse_pct = rev[nf-1] / fwd[nf-1] * 100
+  echo "reverse_pct = $&reverse_pct"
+  let fwd_nc = fwd[nf-1]*1e9
+  echo "forward_nc = $&fwd_nc"
+
+  * energy drawn by the active comparator in the window
+  let pw = (ibat*v(vbat_s) + ibp*v(vbatp) + inode*node) * ev
+  let en = integ(pw)
+  let energy_pj = en[nf-1]*1e12
+  echo "energy_pj = $&energy_pj"
+
+  * DONE high before the hand-over, low after HOLD
+  meas tran dbefore find done at=22.8u
+  meas tran dafter find done at=24.4u
+  let done_ok = (dbefore gt vh) and (dafter lt vh)
+  echo "done_ok = $&done_ok"
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+lh_dcmp trip current with a forced current ramp into LX
+
+.param slope=1.35e3 ipeak=1.2m t0=6u
+.param tend={t0+20n+(ipeak+0.3m)/slope}
+
+* battery through 1 ohm, ramped
+Vsup vsup 0 pwl(0 0 2u {vdd})
+Rbatp vsup vbatp 1
+Rbat vsup vbat 1
+
+* low side held until 5 us, HOLD released at 4 us
+Vhold hold_s 0 pwl(0 {vdd} 4u {vdd} 4.02u 0)
+Rhold hold_s hold 1k
+Vgsn gsn_s 0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
+Rgsn gsn_s g_sn 100
+
+* inductor current, falling at slope (A/s) through zero, and the pads
+Ilx 0 lx pwl(0 0 {t0} 0 {t0+20n} {ipeak} {tend} -0.3m)
+Cpadlx lx 0 2p
+Cpadpz pzt 0 2p
+
+* DI and S1 stay off and on, DN is driven by its comparator alone
+X1 pzt lx vbatp 0 vbat g_sn g_d vbat lh_power
+XD lx vbatp vbat 0 g_d g_sn hold done on lh_dcmp
+
+.control
+set num_threads=1
+save v(lx) v(vbatp) v(vbat) v(g_d) v(done)
+
+* current at the off edge of G_D, for each slope on the same instance
+tran 0.5n 7.6u
+let vh = v(vbat)[length(v(vbat))-1]/2
+meas tran toff when v(g_d)=vh rise=1 td=6.02u
+let trip_ma_1p35 = (1.2m - 1.35e3*(toff - 6.02u))*1e3
+echo "trip_ma_1p35 = $&trip_ma_1p35"
+
+alterparam slope=2.25e3
+reset
+tran 0.5n 7.2u
+let vh = v(vbat)[length(v(vbat))-1]/2
+meas tran toff when v(g_d)=vh rise=1 td=6.02u
+let trip_ma_2p25 = (1.2m - 2.25e3*(toff - 6.02u))*1e3
+echo "trip_ma_2p25 = $&trip_ma_2p25"
+.endc
+.end

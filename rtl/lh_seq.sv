@@ -1,0 +1,65 @@
+// Phase sequencer of leeharv. It has no clock: each flop is clocked by the
+// event that moves it (PK edges, END), so it spends only leakage between peaks.
+// It arms when PK falls (the sensed pin rises past its delayed copy), fires the
+// one-shot when PK rises again while armed, and toggles the polarity on END.
+// After reset, test or loss of bias it restarts with RESTART set, fires on the
+// first fall of the crossed PK and clears RESTART on the first END.
+`timescale 1ns/1ps
+
+module lh_seq (
+    input  logic pk,
+    input  logic end_event,
+    input  logic bias_ok,
+    input  logic reset_n,
+    input  logic test_fire,
+    output logic s1_hold,
+    output logic sn_hold,
+    output logic fire,
+    output logic armed,
+    output logic restart
+);
+
+    logic run_n;
+    logic idle_n;
+    logic fire_clock;
+    logic polarity;
+    logic armed_q;
+    logic fire_q;
+    logic restart_q;
+
+    // run_n low restarts the whole sequence
+    assign run_n  = reset_n & bias_ok & ~test_fire;
+    assign idle_n = run_n & ~end_event;
+
+    // polarity, toggled by END
+    always_ff @(posedge end_event or negedge run_n)
+        if (!run_n) polarity <= 1'b0;
+        else        polarity <= ~polarity;
+
+    // restart flag, set by any restart and cleared by the first END
+    always_ff @(posedge end_event or negedge run_n)
+        if (!run_n) restart_q <= 1'b1;
+        else        restart_q <= 1'b0;
+
+    // armed on the fall of PK, never during an event
+    always_ff @(negedge pk or negedge idle_n)
+        if (!idle_n) armed_q <= 1'b0;
+        else         armed_q <= ~fire_q & ~restart_q;
+
+    // While RESTART is set the peak detector's inputs are crossed, so the
+    // firing edge is the fall of PK. The clock change when RESTART clears
+    // lands while END holds this flop in reset. FIRE holds itself, because a
+    // PK bounce during the one-shot would otherwise clock it back low.
+    assign fire_clock = pk ^ restart_q;
+
+    always_ff @(posedge fire_clock or negedge idle_n)
+        if (!idle_n) fire_q <= 1'b0;
+        else         fire_q <= fire_q | armed_q | restart_q;
+
+    assign s1_hold = ~polarity | ~run_n;
+    assign sn_hold =  polarity | ~run_n;
+    assign fire    = fire_q | test_fire;
+    assign armed   = armed_q;
+    assign restart = restart_q;
+
+endmodule

@@ -1,13 +1,13 @@
 lh_dcmp event bench, one delivery on each pin
 
-.param vpk=0.35 pol=0
-.param t1=10u t2={t1+9.93u} t3={t2+3u} t4={t3+0.5u} tr=10n
+.param vpk=0.35 pol=0 tr=10n rg=5k
+.param t1=10u t2={t1+9.93u} t3={t2+3u} t4={t3+0.5u}
 
-* battery through 1 ohm, ramped, with meters on the cell pins
+* battery, ramped, VBATP through 0.5 ohm and VBAT through 10 ohm, with meters on the cell pins
 Vsup vsup 0 pwl(0 0 2u {vdd})
-Rbatp vsup vbp_s 1
+Rbatp vsup vbp_s 0.5
 Vmp vbp_s vbatp 0
-Rbat vsup vbat_s 1
+Rbat vsup vbat_s 10
 Vmbn vbat_s vbat_n 0
 Vmbi vbat_s vbat_i 0
 Vmpn vbatp vbatp_n 0
@@ -22,8 +22,8 @@ Cpadlx lx 0 2p
 Vmnn lx lx_c 0
 Vmni pzt pzt_c 0
 
-* gate and HOLD patterns for the delivering pin (a) and the held pin (b); as lh_drv does,
-* the delivering pin is grounded again once its DONE rises
+* gate and HOLD patterns for the delivering pin (a) and the held pin (b)
+* As in lh_drv, the delivering pin is grounded again once its DONE rises.
 Va ga 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0 {t3} 0 {t3+tr} {vdd})
 Vb gb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
 Vha ha 0 pwl(0 {vdd} 3u {vdd} {3u+tr} 0 {t4} 0 {t4+tr} {vdd})
@@ -32,9 +32,10 @@ Bsn gsn_s 0 V = (1-pol)*max(v(ga), v(done_n)) + pol*v(gb)
 Bs1 gs1_s 0 V = pol*max(v(ga), v(done_i)) + (1-pol)*v(gb)
 Bhn hold_n 0 V = (1-pol)*v(ha) + pol*v(hb)
 Bhi hold_i 0 V = pol*v(ha) + (1-pol)*v(hb)
-* source resistance for edges near 20 ns into the switch gates
-Rsn gsn_s g_sn 5k
-Rs1 gs1_s g_s1 5k
+* 5 kohm gives edges near 20 ns into the switch gates, as lh_drv does
+* The false-wake run uses 50 ohm and 2 ns, the edges of a strong low-side buffer.
+Rsn gsn_s g_sn {rg}
+Rs1 gs1_s g_s1 {rg}
 * lh_drv input load on the gate nets, estimate
 Cldn g_sn 0 0.2p
 Cldi g_s1 0 0.2p
@@ -50,11 +51,24 @@ Coi on_i 0 20f
 
 .control
 set num_threads=1
-save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(done_n) v(done_i) v(hold_n) v(hold_i)
-+ i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni) i(lh)
+save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(done_n) v(done_i) v(on_n) v(on_i)
++ i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni)
 
+* idle current of both comparators, 1 ms after the supply ramp, nodes at rest
+alterparam vpk=0
+reset
+tran 10n 1.05m 0 2u uic
+let inwin = (time gt 1m)
+let iidle = (i(vmbn) + i(vmbi) + i(vmpn) + i(vmpi) + i(vmnn) + i(vmni)) * inwin
+let tidle = integ(iidle)
+let ntl = length(tidle)
+let idle_na = tidle[ntl-1] / 50u * 1e9
+echo "idle_na = $&idle_na"
+
+* runs 0 to 3: 0.35 and 1.2 V, each pin; run 4: 1.2 V on LX with 2 ns gate edges
+setplot const
 let run = 0
-while run < 4
+while run < 5
   if run = 0
     alterparam vpk=0.35
     alterparam pol=0
@@ -69,6 +83,11 @@ while run < 4
   if run = 3
     alterparam pol=1
   end
+  if run = 4
+    alterparam pol=0
+    alterparam tr=2n
+    alterparam rg=50
+  end
   reset
   tran 1n 24.5u uic
 
@@ -80,6 +99,7 @@ while run < 4
     let node = v(lx)
     let gate = v(g_dn)
     let done = v(done_n)
+    let on = v(on_n)
     let ibat = i(vmbn)
     let ibp = i(vmpn)
     let inode = i(vmnn)
@@ -87,16 +107,17 @@ while run < 4
     let node = v(pzt)
     let gate = v(g_di)
     let done = v(done_i)
+    let on = v(on_i)
     let ibat = i(vmbi)
     let ibp = i(vmpi)
     let inode = i(vmni)
   end
 
-  * idle current of both comparators between 8 and 9.9 us
-  let inwin = (time gt 8u) and (time lt 9.9u)
-  let iidle = (i(vmbn) + i(vmbi) + i(vmpn) + i(vmpi) + i(vmnn) + i(vmni)) * inwin
-  let idle_na = mean(iidle) / mean(inwin) * 1e9
-  echo "idle_na = $&idle_na"
+  * DONE or ON of either comparator before the delivery
+  let early = (time gt 3u) and (time lt t2)
+  let wrong = (v(done_n) gt vh) or (v(done_i) gt vh) or (v(on_n) gt vh) or (v(on_i) gt vh)
+  let false_done = vecmax(wrong * early)
+  echo "false_done = $&false_done"
 
   * on delay from the node crossing VBATP to G_D at half swing
   let over = node - v(vbatp)

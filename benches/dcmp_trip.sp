@@ -8,10 +8,11 @@ Vsup vsup 0 pwl(0 0 2u {vdd})
 Rbatp vsup vbatp 1
 Rbat vsup vbat 1
 
-* low side held until 5 us, HOLD released at 4 us
+* HOLD released at 4 us, and the low side opened just before the current arrives, as at the
+* end of energizing
 Vhold hold_s 0 pwl(0 {vdd} 4u {vdd} 4.02u 0)
 Rhold hold_s hold 1k
-Vgsn gsn_s 0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
+Vgsn gsn_s 0 pwl(0 {vdd} {t0-40n} {vdd} {t0-20n} 0)
 Rgsn gsn_s g_sn 100
 
 * inductor current, falling at slope (A/s) through zero, and the pads

@@ -1,15 +1,8 @@
-#!/usr/bin/env python3
-"""Figures of a harvest run, from the vectors that benches/harvest_run.sp writes.
+"""Figures of a harvest run, from the vectors that benches/harvest.py has ngspice write.
 
-Run by signoff after each harvest deck, in the project's root, with SIGNOFF_DIR
-set to the run's folder. Prints one "name = value" line for each figure and
-exits non-zero when the run cannot be judged (missing data, a peak more than
-2 % from the named one, no event).
+A run that cannot be judged (missing data, a peak more than 2 % from the named
+one, an event that never ends) raises RunError.
 """
-import math
-import os
-import sys
-
 import numpy
 
 COLUMNS = ["v(pzt)", "v(lx)", "v(xdcr)", "v(test_out)", "i(vbatp)", "i(vbat)", "i(vaon)"]
@@ -43,29 +36,6 @@ def load_table(path, columns):
     if numpy.any(numpy.diff(vectors["time"]) < 0):
         raise RunError(f"{path}: time is not monotonic")
     return vectors
-
-
-def load_setup(log_path):
-    try:
-        with open(log_path) as handle:
-            lines = [line for line in handle if line.startswith("harvest_setup")]
-    except OSError as error:
-        raise RunError(f"cannot read {log_path}: {error}")
-    if not lines:
-        raise RunError(f"{log_path} has no harvest_setup line")
-    words = lines[-1].split()[1:]
-    if len(words) % 2:
-        raise RunError(f"garbled harvest_setup line: {lines[-1].strip()}")
-    setup = {}
-    for key, value in zip(words[0::2], words[1::2]):
-        try:
-            setup[key] = float(value)
-        except ValueError:
-            raise RunError(f"garbled value {key} = {value}")
-    for key in ("vpk", "vbat", "vaon", "tshift", "period", "cpzt"):
-        if key not in setup:
-            raise RunError(f"harvest_setup lacks {key}")
-    return setup
 
 
 def integrate(time, values, start, stop):
@@ -159,24 +129,3 @@ def figures(vectors, setup):
     results["min_pzt_v"] = float(numpy.min(vectors["v(pzt)"][after]))
     results["min_lx_v"] = float(numpy.min(vectors["v(lx)"][after]))
     return results
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vectors = load_vectors(os.path.join(folder, "harvest.txt"))
-        setup = load_setup(os.path.join(folder, "run.log"))
-        results = figures(vectors, setup)
-    except RunError as error:
-        print(f"harvest_figures: {error}")
-        return 1
-    for name, value in results.items():
-        if isinstance(value, float) and math.isnan(value):
-            print(f"harvest_figures: {name} could not be measured")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

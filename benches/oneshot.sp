@@ -101,7 +101,7 @@ while c < 16
   alterparam code = $&c
   reset
   option temp=27
-  tran 20n 40u 0 5n
+  tran 20n 40u 0 25n
   meas tran tfire when v(fire)=1.8 rise=1
   meas tran tos when v(os)=1.8 fall=1
   let wtrim[c] = (tos - tfire)*1e6
@@ -130,7 +130,7 @@ while c < 16
   alterparam code = $&c
   reset
   option temp=$tcs
-  tran 20n 40u 0 5n
+  tran 20n 40u 0 25n
   meas tran tfire when v(fire)=$&half rise=1
   meas tran tos when v(os)=$&half fall=1
   let wcorner[c] = (tos - tfire)*1e6
@@ -151,7 +151,7 @@ end
 * trimmed code at the corner, window and energy
 alterparam code = $&best
 reset
-tran 20n 40u 0 5n
+tran 20n 40u 0 25n
 meas tran tfire when v(fire)=$&half rise=1
 meas tran tos when v(os)=$&half fall=1
 meas tran twin when v(win)=$&half rise=1
@@ -160,7 +160,7 @@ let win_us = (twin - tfire)*1e6
 let fire_hold = twin - tfire + 0.5e-6
 alterparam fire_width = $&fire_hold
 reset
-tran 20n 80u 0 5n
+tran 20n 80u 0 25n
 meas tran tfall when v(fire)=$&half fall=1
 let tidle0 = tfall + 30e-6
 let tidle1 = tfall + 40e-6
@@ -178,7 +178,7 @@ foreach tdrift 0 70
     alterparam vbat_set=$vdrift
     reset
     option temp=$tdrift
-    tran 20n 40u 0 5n
+    tran 20n 40u 0 25n
     let hd = $vdrift/2
     meas tran tfire when v(fire)=$&hd rise=1
     meas tran tos when v(os)=$&hd fall=1

@@ -95,10 +95,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     garbled.write_text("time v(pzt)\n0 1\n1 nonsense\n")
     with pytest.raises(harvest.RunError):
         harvest.load_vectors(garbled)
-    log = tmp_path / "run.log"
-    log.write_text("harvest_setup vpk 1.2 vbat\n")
+    short = tmp_path / "short.txt"
+    short.write_text("time v(pzt)\n" + "".join(f"{i} 0\n" for i in range(20)))
     with pytest.raises(harvest.RunError):
-        harvest.load_setup(log)
-    log.write_text("nothing here\n")
-    with pytest.raises(harvest.RunError):
-        harvest.load_setup(log)
+        harvest.load_vectors(short)

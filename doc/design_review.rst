@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. A second reading of the plan later added the two cases at the end (S1 and S2). Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The start delay was budgeted with twice the true slope of pin minus copy. With the (1 - cos) half at 0.35 V the slope is 13.8 mV/ms at tau = 0.2 ms, so 4 mV of offset started energizing up to 0.63 ms late over the PDK's tau spread, and an early start read as a miss.
+     - high
+     - CP_PK has a built-in early threshold of 2 mV once armed and about 360 um2 input devices (2.2 mV of random offset at 3 sigma in the peak bench). The start delay is measured to the nearest start on either side of a peak.
+     - ``peak`` bench at every corner, at both ends of the tau range and on eight slow seeds (rows ``peak_start*``); rows ``start_delay``, ``missed_peaks`` and their mismatch rows.
+   * - R2
+     - After the diode turned off, the free pin rang through zero and sat on a junction clamp until a late, clocked swap, which then kicked the newly sensed pin.
+     - high
+     - The hand-over is local to lh_drv: DONE grounds the delivering pin within about 10 ns, before the sequencer hears of it. The held switch is now released gradually (see S1).
+     - Lowest PZT and LX voltage after the first event in both harvest benches, at every corner (rows ``pin_undershoot_*``, at least -0.1 V).
+   * - R3
+     - A clocked sequencer of about 25 flops leaks 1.4 to 2.5 nJ a cycle at the fast corner, more than the net gain at 0.35 V, and no bench saw its 1.8 V current.
+     - high
+     - lh_seq has no clock and four flops (14 kit cells after synthesis). harvest_0v35 and quiescent run its mapped kit-cell netlist on VDD, so its leakage is in net_nj and iq_na.
+     - ``harvest_0v35`` (row ``net_energy_low``) and ``quiescent`` (row ``quiescent``).
+   * - R4
+     - A restart in the wrong half could leave the harvester stuck, with no diode ever waking.
+     - high
+     - The one-shot's second threshold WIN ends an event in which no diode conducted, and the sequencer swaps on it as on DONE.
+     - The sequencer testbench (an event that gets WIN and no DONE). The restart bench at eight drive phases is not built yet (pending).
+   * - R5
+     - A drive of w C Vpeak / 2 gave 1.5 V peaks for 1.2 V, because each delivery precharges C_PZT by about Vpeak^2 / 2 VBAT.
+     - high
+     - The harvest bench sizes the drive from one event at the corner, prints every measured peak and fails when one after the first is more than 2 % off.
+     - Every harvest run; ``tests/test_harvest_figures.py`` and ``tests/test_harvest_setup.py`` check the measurement.
+   * - R6
+     - Reset, TEST_FIRE or a loss of bias in mid-delivery turned the low-side switch on while its diode conducted, shorting VBATP at about 0.24 A.
+     - high
+     - A low-side switch turns on only while the diode on its own node is off (interlock in lh_drv).
+     - ``drive`` bench (row ``drive_interlock``). The whole-chip run with the three events 0.5 us into a delivery is not built yet (pending).
+   * - R7
+     - After its early trip the body diode lifts the node above VBAT again, which re-woke the comparator and let reverse current build for a whole off delay.
+     - high
+     - lh_dcmp latches its off decision until its own HOLD clears it, so each event has one on and one off edge.
+     - ``dcmp`` bench (gate edges per event); rows ``reverse_charge`` and ``reverse_charge_mismatch``.
+   * - R8
+     - A 20 um2 input pair has 3.8 mV of random offset, more than the 2.5 mV of an early trip at 4.5 V, so a -1 sigma part opened 97 ns late.
+     - high
+     - A built-in offset of about 5 mV on a pair of 400 um2 a device, so the switch trips at 0.3 to 0.7 mA.
+     - ``dcmp_trip`` bench, current ramps of 1.35 and 2.25 mA/us, eight slow seeds; row ``reverse_charge_mismatch``.
+   * - R9
+     - A ramp resistor in res_xhigh_po drifts by -10 % from 27 to 70 C, more than the whole timing allowance, and the trim barely reached the target at fast.
+     - high
+     - The ramp current is Vgs/R with R in res_high_po. The trim adds capacitor units and removes current units at once, which keeps every step under 5 % over the slow-to-fast RC spread.
+     - ``oneshot`` bench at every corner (rows ``oneshot_reach``, ``oneshot_step``, ``oneshot_drift``); rows ``residual_high`` and ``residual_low``.
+   * - R10
+     - An off latch that could clear only at its next wake kept DONE high after one event in each polarity, and the chip stopped at the third peak.
+     - high
+     - The HOLD change is the acknowledgement: an off latch clears while its own HOLD is high, and reset raises both. ARMED is set only while END is low.
+     - The sequencer testbench, whose DONE flags power up set and clear only on their own HOLD, over eight halves and a loss of bias; ``dcmp`` bench (DONE clears on HOLD).
+   * - R11
+     - A restart released at the start of the wrong half held a pin below ground for up to a half-cycle.
+     - medium
+     - A fourth flop, RESTART, set on every restart and cleared by the first END. While it is set, lh_peak crosses CP_PK's inputs and the sequencer fires on the first fall of PK.
+     - The first event of every harvest run is a restart event; the sequencer testbench. The wrong-half release at slow is not built yet (pending).
+   * - R11a
+     - With RESTART the pin still goes 10 to 50 mV below ground once per restart.
+     - note
+     - To be stated in the datasheet; a ground comparator on each pin would remove it at the cost of quiescent current.
+     - No datasheet yet (pending).
+   * - R12
+     - One PK bounce after arming fired an event far from the peak, and some parts had PK low at equal inputs.
+     - high
+     - CP_PK's threshold follows ARMED, about 6 mV disarmed and 2 mV armed, so a bounce needs 4 mV of noise and PK is high at equal inputs.
+     - ``peak`` bench thresholds at every corner and on eight slow seeds (row ``peak_armed_threshold``); the sequencer testbench with 3 mV peak-to-peak bursts of noise on CP_PK. The harvest run with a seeded noise source is not built yet (pending).
+   * - R13
+     - WIN reached only lh_drv, so an event that no diode delivered left FIRE high and the chip never fired again.
+     - high
+     - END, the OR of DONE_N, DONE_I and WIN, goes to the sequencer, and the one-shot resets when FIRE falls.
+     - The sequencer testbench (an event with WIN and no DONE, then four more halves).
+   * - R14
+     - The interlock worked one way only: a reset just after OS turned SN on, and DN then turned on into it.
+     - medium
+     - The interlock is mutual: lh_dcmp turns its PMOS on only while the low-side gate of its node is low.
+     - ``dcmp`` bench; the whole-chip run with reset, BIAS_OK and TEST_FIRE stepped 0 to 60 ns after OS falls is not built yet (pending).
+   * - S1
+     - At 4.5 V the released pin is thrown above VBAT and then below ground by the inductor current still flowing when the swap happens (0.17 to 0.34 mA, decaying over more than 100 us).
+     - high
+     - The held switch is released through a weak pull-down alone, so it opens over 2 to 4 us; its strong pull-down is enabled only once its HOLD has been low for a few us, so the end of energizing keeps its fast edge. The diode on the released pin stays off because it may turn on only while that pin's low-side gate is low.
+     - ``drive`` bench (row ``drive_release``); rows ``pin_undershoot_*`` hold both harvest benches to -0.1 V.
+   * - S2
+     - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
+     - high
+     - lh_power carries the PDK's vertical PNP under each PMOS drain, scaled to the drain area (11 emitters of 11.56 um2 each), so the harvest figures include the substrate loss.
+     - ``harvest_1v2`` and ``harvest_0v35`` (rows ``net_energy_low``, ``efficiency``).

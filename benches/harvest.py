@@ -89,7 +89,7 @@ def kit_cells(netlists, folder):
     return path
 
 
-def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control):
+def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control, tolerance=1):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     netlists = [ROOT / "spice" / "leeharv.spice"]
     if sequencer == "cosim":
@@ -108,7 +108,8 @@ def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control):
     lines += sources
     # A truncation tolerance of 1 (ngspice's own for XSPICE runs) keeps the steps
     # short enough that no idle latch of the comparators flips within one step.
-    lines.append(".option trtol=1")
+    # The trim run holds both pins at ground, so it may take the usual 7.
+    lines.append(f".option trtol={tolerance} xtrtol={tolerance}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option noinit"] + control + [".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -158,7 +159,7 @@ def trim_search(sequencer):
     stop = FIRST_SLOT_S + 16 * SLOT_S
     settings = {"vbat_run": 3.6, "vaon_run": vaon, "idrive": 0, "tshift": TSHIFT_S}
     control = [f"tran 20n {stop:.6g} 0 500n", "wrdata trim.txt v(test_out)"]
-    path = write_deck("trim", sequencer, 27, 3.6, vaon, settings, sources, control)
+    path = write_deck("trim", sequencer, 27, 3.6, vaon, settings, sources, control, tolerance=7)
     folder = simulate(path, ["trim.txt"])
     vectors = harvest_figures.load_table(folder / "trim.txt", ["v(test_out)"])
     widths = trim_widths(vectors["time"], vectors["v(test_out)"], vaon)

@@ -19,6 +19,8 @@ Xout_fire o_fire VSS VSS VDD VDD fire sky130_fd_sc_hd__buf_2
 Xout_armed o_armed VSS VSS VDD VDD armed sky130_fd_sc_hd__buf_2
 Xout_restart o_restart VSS VSS VDD VDD restart sky130_fd_sc_hd__buf_2
 
-.model lh_seq_read adc_bridge(in_low=0.6 in_high=1.0)
+* One threshold and no band between, because a value inside the band reaches
+* Icarus as x, and 0-x-1 is two rising edges to the flops.
+.model lh_seq_read adc_bridge(in_low=0.9 in_high=0.9)
 .model lh_seq_write dac_bridge(out_low=0 out_high={vaon_run} t_rise=0.2n t_fall=0.2n)
 .ends

@@ -41,3 +41,7 @@ With the truncation tolerance raised to 7 (`xtrtol=7`, to halve the CPU time of 
 ## "time reversal" from the Icarus shim
 
 A sizing run stopped with "Error: time reversal (0.007814345272->0.007814344661) in Icarus Shim VPI!". The shim prints this when VVP is ahead of ngspice's target time, here by 0.6 ns, and then simply waits for ngspice; it does not stop or change the simulation. The harvest bench now lets this one message through and still fails on every other error line.
+
+## The sequencer's polarity toggled twice on one END
+
+In the first whole-chip run at 1.2 V the first event delivered 2.1 nC, but POL and RESTART never changed, so the chip stopped after one event. A trace of lh_seq inside the run showed END going 0, x, 1 in one step: the bridge into d_cosim had a band between its thresholds (0.6 and 1.0 V), a sample inside it reached Icarus as x, and both 0 to x and x to 1 are rising edges, so POL toggled twice. The bridge now has one threshold at 0.9 V.

@@ -91,9 +91,9 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - At 4.5 V the released pin is thrown above VBAT and then below ground by the inductor current still flowing when the swap happens (0.17 to 0.34 mA, decaying over more than 100 us).
      - high
      - The held switch is released through a weak pull-down alone, so it opens over 2 to 4 us; its strong pull-down is enabled only once its HOLD has been low for a few us, so the end of energizing keeps its fast edge. The diode on the released pin stays off because it may turn on only while that pin's low-side gate is low.
-     - ``drive`` bench (row ``drive_release``); rows ``pin_undershoot_*`` hold both harvest benches to -0.1 V.
+     - ``drive`` bench (row ``drive_release``); rows ``pin_undershoot_*`` hold both harvest benches to -0.1 V. Still open: in the whole chip the release passes S1 through its kilo-ohm range too fast, and PZT was thrown to 4.3 V after the first event at 1.2 V (pending ``held_switch_release``).
    * - S2
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high
      - lh_power carries the PDK's vertical PNP under each PMOS drain, scaled to the drain area (11 emitters of 11.56 um2 each), so the harvest figures include the substrate loss.
-     - ``harvest_1v2`` and ``harvest_0v35`` (rows ``net_energy_low``, ``efficiency``).
+     - ``harvest_1v2`` and ``harvest_0v35`` (rows ``net_energy_low``, ``efficiency``), which give no figure yet (pending).

@@ -24,7 +24,58 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-No sign-off run has been recorded yet.
+Run: `signoff run signoff/leeharv.toml` on commit e384afd, verdict FAIL.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 |  | nJ |  |  |  | not measured |
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 |  | nJ |  |  |  | not measured |
+| net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 |  | % |  |  |  | not measured |
+| stretch goal at the typical corner, transistors | at least 75 |  | % |  |  |  | not measured (stretch) |
+| net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 |  | nJ |  |  |  | not measured |
+| C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 |  | % |  |  |  | not measured |
+| C_PZT voltage left after energizing, share of its peak, 0.35 V peaks | at most 20 |  | % |  |  |  | not measured |
+| energizing start after each transducer peak, 0.35 V peaks | at most 0.5 |  | ms |  |  |  | not measured |
+| peaks with no energizing start within 0.5 ms, 0.35 V peaks | at most 0 |  |  |  |  |  | not measured |
+| energizing start after each peak, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0.5 |  | ms |  |  |  | not measured |
+| missed peaks, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0 |  |  |  |  |  | not measured |
+| charge pulled back from the battery at diode turn-off over forward charge, 0.35 V peaks, extracted comparators | at most 2 |  | % |  |  |  | not measured |
+| reverse charge, 0.35 V peaks, mismatch at slow, 0 C, extracted comparators | at most 2 |  | % |  |  |  | not measured |
+| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 17.455 | nA | tt vdd=3.6 | 17.455 | 17.455 | met on the schematic |
+| bias settled after the supply ramp | at most 5 | 0.5298 | ms | slow | 0.30867 | 0.5298 | met on the schematic |
+| real-number model against transistors, net energy per cycle, 1.2 V peaks, 3.6 V battery | at most 10 |  | % |  |  |  | not measured |
+| self-checking sequencer bench around the model, Icarus | at most 0 |  |  |  |  |  | not measured |
+| sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing, DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| lowest PZT voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| lowest LX voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| lowest PZT voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| lowest LX voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| self-checking sequencer testbench in a behavioural harvester, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| low-side gate fall into lh_power at the end of energizing | at most 20 | 0.91329 | ns | slow | 0.76134 | 0.91329 | met on the schematic |
+| a switch released at the hand-over opens over at least 1 us | at least 1 | 2.1883 | us | fast | 2.1883 | 3.641 | met on the schematic |
+| S1 stays off while DI conducts, and turns on after | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| S1 and SN on-resistance, gate at the battery | at most 3 | 2.6231 | ohm | slow | 2.2438 | 2.6231 | met on the schematic |
+| DN and DI on-resistance, gate at ground | at most 20 | 17.57 | ohm | slow | 12.639 | 17.57 | met on the schematic |
+| no ON or DONE during a 10 us energizing pulse with 2 ns low-side edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| gate edges of the diode switch per event (one on, one off) | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| node above the battery to switch on | at most 50 | 26.21 | ns | slow | 5.18 | 26.21 | met on the schematic |
+| DONE rises after the event and clears on HOLD | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| switch current at the off decision, current falling at 2.25 mA/us, before the reversal | at least 0 | 0.06708 | mA | slow | 0.06708 | 0.553 | met on the schematic |
+| the same, mismatch at slow | at least 0 | -0.014204 | mA | slow sample 5 | -0.014204 | 0.14311 | missed on the schematic |
+| PK rise against the peak of a (1 - cos) half at 0.35 V, nominal tau | at least -0.5, at most 0.5 | 0.20939 | ms | slow | -0.062282 | 0.20939 | met on the schematic |
+| the same at tau = 0.136 ms | at least -0.5, at most 0.5 | -0.10295 | ms | fast | -0.10295 | -0.013684 | met on the schematic |
+| the same at tau = 0.274 ms | at least -0.5, at most 0.5 | 0.23104 | ms | slow | 0.16707 | 0.23104 | met on the schematic |
+| PK rise against the peak, mismatch at slow | at least -0.5, at most 0.5 | 0.31341 | ms | slow sample 3 | 0.1805 | 0.31341 | met on the schematic |
+| armed threshold above zero, so PK is high at equal inputs, mismatch at slow | at least 0 | 0.1344 | mV | slow sample 3 | 0.1344 | 2.6353 | met on the schematic |
+| with RESTART set, PK falls within 0.5 ms after the peak | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| 9.93 us inside the trim range with a step of margin at each end | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| largest step between adjacent trim codes | at most 5 | 4.7772 | % | slow | 4.548 | 4.7772 | met on the schematic |
+| width error over 0 and 70 C and 2.7 and 4.5 V at the code trimmed at 27 C and 3.6 V | at most 5 | 3.9782 | % | fast | 2.1009 | 3.9782 | met on the schematic |
 <!-- results end -->
 
 ## Pins
@@ -48,7 +99,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 6 CPU minutes) |
+| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 11 CPU minutes) |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run signoff/leeharv.toml` whole, then it prints signoff/pending |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.

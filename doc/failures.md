@@ -45,3 +45,15 @@ A sizing run stopped with "Error: time reversal (0.007814345272->0.007814344661)
 ## The sequencer's polarity toggled twice on one END
 
 In the first whole-chip run at 1.2 V the first event delivered 2.1 nC, but POL and RESTART never changed, so the chip stopped after one event. A trace of lh_seq inside the run showed END going 0, x, 1 in one step: the bridge into d_cosim had a band between its thresholds (0.6 and 1.0 V), a sample inside it reached Icarus as x, and both 0 to x and x to 1 are rising edges, so POL toggled twice. The bridge now has one threshold at 0.9 V.
+
+## Released pin thrown to 4.3 V after the first delivery (open)
+
+With the d_cosim bridge mended, the first event at 1.2 V peaks and the typical corner delivered 2.1 nC into the battery and handed over as designed: DONE_N, SN on, POL toggled, RESTART cleared. When S1 then opened, 2.6 us after SN, PZT jumped to 4.3 V and rang below ground, and no later peak fired. The gradual release passes S1 through its kilo-ohm range in well under a microsecond, because the gate is pulled down at about 1 V/us through that range, so it does not damp the current trapped in L_H, which is what the second reading of the plan predicted. The next step is a release that holds the gate near threshold for several microseconds (a pull-down of a few tens of nA, for example 20 Mohm of res_xhigh_po behind a switch) with a hold-low timer of more than 100 us; it is listed in signoff/pending.
+
+## A flip-flop of the sequencer changed state within one step (open)
+
+In a 0.35 V run at the typical corner and 2.7 V, RESTART (a sky130_fd_sc_hd__dfstp_1 of the mapped sequencer) went from 1 to 0 within one 41 ns step that followed a 20 us step, with its clock and set inputs quiet, both with gear and with trapezoidal integration. The run then missed the first peak. It looks like the Newton iteration of a long step landing in the other state of the latch; a shorter maximum step was not tried to the end. Listed in signoff/pending.
+
+## res_xhigh_po nodes and the slow corner (open)
+
+Two trim runs at the slow corner stopped with "Timestep too small" on a node inside the res_xhigh_po copy of lh_peak, after a singular-matrix warning on the degeneration of lh_bias, and several mismatch samples at slow stopped with a model expression out of range. Both are simulator failures, not circuit ones, but they void the run; they are listed in signoff/pending.

@@ -1,5 +1,4 @@
 shifters delay, static current and missing 1.8 V rail
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param aon_on=1
 
 * battery, shifter rail and cell rail

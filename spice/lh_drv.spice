@@ -88,12 +88,13 @@ XMB1Dp G_S1 s1_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17
 XMB1Dn G_S1 s1_c g_s1_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMB1De g_s1_pd g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * The hand-over releases a held switch through this weak pull-down alone, so the
-* switch opens over a few us and damps the current trapped in L_H before its pin floats.
+* switch opens over 2 to 4 us instead of a few ns. In the whole chip this is not yet
+* slow enough to damp the current left in L_H.
 XMB1Dw1 G_S1 s1_c g_s1_w1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB1Dw2 g_s1_w1 s1_c g_s1_w2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB1Dw3 g_s1_w2 s1_c g_s1_w3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB1Dw4 g_s1_w3 s1_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold-low timer, about 5 us
+* hold-low timer
 XMT1p1 g_s1_t1 S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1p2 g_s1_t2 S1_HOLD g_s1_t1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1p3 g_s1_late S1_HOLD g_s1_t2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -116,12 +117,13 @@ XMBNDp G_SN sn_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17
 XMBNDn G_SN sn_c g_sn_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMBNDe g_sn_pd g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * The hand-over releases a held switch through this weak pull-down alone, so the
-* switch opens over a few us and damps the current trapped in L_H before its pin floats.
+* switch opens over 2 to 4 us instead of a few ns. In the whole chip this is not yet
+* slow enough to damp the current left in L_H.
 XMBNDw1 G_SN sn_c g_sn_w1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBNDw2 g_sn_w1 sn_c g_sn_w2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBNDw3 g_sn_w2 sn_c g_sn_w3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBNDw4 g_sn_w3 sn_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold-low timer, about 5 us
+* hold-low timer
 XMTNp1 g_sn_t1 SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTNp2 g_sn_t2 SN_HOLD g_sn_t1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTNp3 g_sn_late SN_HOLD g_sn_t2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

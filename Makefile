@@ -3,7 +3,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/leeharv.toml
 
-.PHONY: all setup rtl cells harvest check tests signoff clean
+.PHONY: all setup rtl harvest check tests signoff clean
 
 all: rtl
 
@@ -23,12 +23,6 @@ build/rtl/lh_seq.json: rtl/lh_seq.sv scripts/synth_seq.tcl
 
 build/rtl/lh_seq.spice: build/rtl/lh_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
-
-# generated cells, committed; rerun after changing a generator
-cells:
-	$(PYTHON) scripts/gen_bias_peak.py .
-	$(PYTHON) scripts/gen_oneshot.py spice/lh_oneshot.spice
-	$(PYTHON) scripts/gen_dcmp.py spice/lh_dcmp.spice
 
 # the main job: one harvest at the typical corner, with its figures
 harvest: setup rtl

@@ -28,6 +28,8 @@ Va ga 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0 {t3} 0 {t3+tr} {vdd})
 Vb gb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
 Vha ha 0 pwl(0 {vdd} 3u {vdd} {3u+tr} 0 {t4} 0 {t4+tr} {vdd})
 Vhb hb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
+* FIRE from before energizing until 50 ns before HOLD rises, shared by both comparators
+Vfire fire 0 pwl(0 0 {t1-1u} 0 {t1-1u+5n} {vdd} {t4-50n} {vdd} {t4-45n} 0)
 Bsn gsn_s 0 V = (1-pol)*max(v(ga), v(done_n)) + pol*v(gb)
 Bs1 gs1_s 0 V = pol*max(v(ga), v(done_i)) + (1-pol)*v(gb)
 Bhn hold_n 0 V = (1-pol)*v(ha) + pol*v(hb)
@@ -41,8 +43,8 @@ Cldn g_sn 0 0.2p
 Cldi g_s1 0 0.2p
 
 X1 pzt lx vbatp 0 g_s1 g_sn g_dn g_di lh_power
-XDN lx_c vbatp_n vbat_n 0 g_dn g_sn hold_n done_n on_n lh_dcmp
-XDI pzt_c vbatp_i vbat_i 0 g_di g_s1 hold_i done_i on_i lh_dcmp
+XDN lx_c vbatp_n vbat_n 0 g_dn g_sn hold_n fire done_n on_n lh_dcmp
+XDI pzt_c vbatp_i vbat_i 0 g_di g_s1 hold_i fire done_i on_i lh_dcmp
 * lh_drv inputs on DONE and ON, estimate
 Cdn done_n 0 20f
 Cdi done_i 0 20f
@@ -52,6 +54,7 @@ Coi on_i 0 20f
 .control
 set num_threads=1
 save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(done_n) v(done_i) v(on_n) v(on_i)
++ v(xdn.clr) v(xdi.clr)
 + i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni)
 
 * idle current of both comparators, 1 ms after the supply ramp, nodes at rest
@@ -89,11 +92,13 @@ while run < 5
     alterparam rg=50
   end
   reset
-  tran 1n 24.5u uic
+  tran 1n 26.5u uic
 
   let vh = v(vbat_s)[length(v(vbat_s))-1]/2
-  let t2 = 10u + 9.93u
+  let t1 = 10u
+  let t2 = t1 + 9.93u
   let t3 = t2 + 3u
+  let t4 = t3 + 0.5u
   let odd = run - 2*floor(run/2)
   if odd = 0
     let node = v(lx)
@@ -103,6 +108,7 @@ while run < 5
     let ibat = i(vmbn)
     let ibp = i(vmpn)
     let inode = i(vmnn)
+    let clr_held = v(xdi.clr)
   else
     let node = v(pzt)
     let gate = v(g_di)
@@ -111,6 +117,7 @@ while run < 5
     let ibat = i(vmbi)
     let ibp = i(vmpi)
     let inode = i(vmni)
+    let clr_held = v(xdn.clr)
   end
 
   * DONE or ON of either comparator before the delivery
@@ -125,6 +132,12 @@ while run < 5
   meas tran tgate when gate=vh fall=1 td=19.9u
   let on_delay_ns = (tgate - tcross)*1e9
   echo "on_delay_ns = $&on_delay_ns"
+
+  * DONE after the node falls back through the battery, the hand-over's start
+  meas tran tback when over=0 fall=1 td=20.25u
+  meas tran tdone when done=vh rise=1 td=19.9u
+  let done_delay_ns = (tdone - tback)*1e9
+  echo "done_delay_ns = $&done_delay_ns"
 
   * edges of G_D during the delivery window
   let ev = (time gt 19.9u) and (time lt t3)
@@ -150,10 +163,23 @@ while run < 5
   let energy_pj = en[nf-1]*1e12
   echo "energy_pj = $&energy_pj"
 
-  * DONE high before the hand-over, low after HOLD
+  * energy outside the delivery window, at the rise of FIRE and from its fall to the end
+  let wv = ((time gt t1-1.1u) and (time lt t1-0.5u)) or (time gt t4-0.1u)
+  let ew = integ((ibat*v(vbat_s) + ibp*v(vbatp) + inode*node) * wv)
+  let nw = length(ew)
+  let window_pj = ew[nw-1]*1e12
+  echo "window_pj = $&window_pj"
+
+  * stretch of the event window after FIRE falls, on the held comparator
+  meas tran tclr when clr_held=vh rise=1 td=23.3u
+  let stretch_us = (tclr - (t4-50n))*1e6
+  echo "stretch_us = $&stretch_us"
+
+  * DONE high before the hand-over and after FIRE falls, low after HOLD
   meas tran dbefore find done at=22.8u
+  meas tran dheld find done at=23.42u
   meas tran dafter find done at=24.4u
-  let done_ok = (dbefore gt vh) and (dafter lt vh)
+  let done_ok = (dbefore gt vh) and (dheld gt vh) and (dafter lt vh)
   echo "done_ok = $&done_ok"
   let run = run + 1
 end

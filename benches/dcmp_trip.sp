@@ -14,6 +14,8 @@ Vhold hold_s 0 pwl(0 {vdd} 4u {vdd} 4.02u 0)
 Rhold hold_s hold 1k
 Vgsn gsn_s 0 pwl(0 {vdd} {t0-40n} {vdd} {t0-20n} 0)
 Rgsn gsn_s g_sn 100
+* FIRE from before the low side opens to the end of the run
+Vfire fire 0 pwl(0 0 4.5u 0 4.505u {vdd})
 
 * inductor current, falling at slope (A/s) through zero, and the pads
 Ilx 0 lx pwl(0 0 {t0} 0 {t0+20n} {ipeak} {tend} -0.3m)
@@ -22,7 +24,7 @@ Cpadpz pzt 0 2p
 
 * DI and S1 stay off and on, DN is driven by its comparator alone
 X1 pzt lx vbatp 0 vbat g_sn g_d vbat lh_power
-XD lx vbatp vbat 0 g_d g_sn hold done on lh_dcmp
+XD lx vbatp vbat 0 g_d g_sn hold fire done on lh_dcmp
 
 .control
 set num_threads=1

@@ -3,9 +3,9 @@
 
 * power stage and synchronous diodes
 Xpower PZT LX VBATP VSS g_s1 g_sn g_dn g_di lh_power
-Xdiode_n LX VBATP VBAT VSS g_dn g_sn sn_hold_h done_n on_n lh_dcmp
-Xdiode_i PZT VBATP VBAT VSS g_di g_s1 s1_hold_h done_i on_i lh_dcmp
-Xdrive s1_hold_h sn_hold_h os win done_n done_i on_n on_i g_s1 g_sn end_h VBAT VSS lh_drv
+Xdiode_n LX VBATP VBAT VSS g_dn g_sn sn_hold_h fire_h done_n on_n lh_dcmp
+Xdiode_i PZT VBATP VBAT VSS g_di g_s1 s1_hold_h fire_h done_i on_i lh_dcmp
+Xdrive s1_hold_h sn_hold_h os win done_n done_i on_n on_i ibp g_s1 g_sn end_h VBAT VSS lh_drv
 
 * controller on the battery
 Xpeak PZT LX s1_hold_h armed_h restart_h ibp pk_h VBAT VSS lh_peak

@@ -1,5 +1,5 @@
 * leeharv synchronous diode comparator
-.subckt lh_dcmp NODE VBATP VBAT VSS G_D G_LS HOLD DONE ON
+.subckt lh_dcmp NODE VBATP VBAT VSS G_D G_LS HOLD FIRE DONE ON
 * VBATP is left unconnected, so that the switch alone draws current through that pin.
 
 * low-side gate, squared up
@@ -9,6 +9,41 @@ XIGLn gl_n G_LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1
 XIGLp gl_n G_LS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIGLBn gl gl_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIGLBp gl gl_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* event window, FIRE stretched
+* Every latch is held cleared outside an event, because the node is free for a whole
+* half-cycle. DONE must outlast FIRE until HOLD rises, up to 100 ns later, so the window
+* closes about 1 us after FIRE falls. A held node is cleared by HOLD, so its window stays shut.
+XIHOn hold_n HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIHOp hold_n HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGEVn1 GEV_1 FIRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGEVn2 event_n hold_n GEV_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGEVp1 event_n FIRE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGEVp2 event_n hold_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIEVn event event_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIEVp event event_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNID idle event VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.9 us at tt, 0.5 us at fast and 1.9 us at slow
+XPID1 idle_1 event VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPID2 idle_2 event idle_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPID3 idle_3 event idle_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPID4 idle_4 event idle_3 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPID5 idle_5 event idle_4 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPID6 idle event idle_5 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCID idle VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The pull-up of idle_n is off once FIRE falls, so the slow ramp of idle draws no crossbar
+* current. idle_n stays high on its own charge until idle passes the threshold and snaps up.
+XIIDn idle_n idle VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIIDp1 IID_1 event_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIIDp2 idle_n idle IID_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPIFB1 idfb event VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPIFB2 idle idle_n idfb VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch clear, outside the window or while HOLD is high
+XGCLRn1 GCLR_1 idle_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGCLRn2 clr hold_n GCLR_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGCLRp1 clr idle_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGCLRp2 clr hold_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wake window after the low-side switch opens
 * The fall of G_LS starts every delivery on this node, and the window holds the bias on
@@ -114,8 +149,8 @@ XGCUTp2 pass boost GCUT_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as
 XNCUT ca pass ca_m VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current gain stage
-* The excess of M1 over its sink is mirrored 4x against I3, 0.83 of the sink current, so M1
-* must carry 21 % more than M2. That is the built-in offset, about 5 mV.
+* The excess of M1 over its sink is mirrored 4x against I3, equal to the sink current, so M1
+* must carry 25 % more than M2. That is the built-in offset, about 6 mV.
 XNCL ca ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3_1 cb ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3_2 cb ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,6 +161,7 @@ XP3_2 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=
 XP3_3 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_4 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_5 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_6 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Both gain nodes are held at rest until the boost is over. The kicks at enable otherwise
 * lift ca, and a false CMP would turn the switch on with NODE below the battery.
 XNCA ca run_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,16 +177,20 @@ XICMPBp cmp cmp_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.
 * switch on, set by the comparator while the low-side switch is off
 * Every latch node carries a small MIM capacitor. Without it, ngspice's gear method flipped
 * an idle latch within one 0.4 ns step while the gate driver switched.
+* The set input is cleared with the latch. Otherwise hit_n would follow the comparator while
+* HIT is held, and ON, which reads hit_n, could turn the switch on outside an event.
 XGSHITn1 s_hit cmp_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGSHITn2 s_hit gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGSHITn3 s_hit clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGSHITp1 GSHIT_1 cmp_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGSHITp2 s_hit gl GSHIT_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGSHITp2 GSHIT_2 gl GSHIT_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGSHITp3 s_hit clr GSHIT_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * HIT is also cleared while the low-side switch is on, so that every delivery starts afresh
 * and a stale HIT can never turn the switch on as G_LS falls.
-XGHITn1 hit HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGHITn1 hit clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGHITn2 hit gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGHITn3 hit hit_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGHITp1 GHIT_1 HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGHITp1 GHIT_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGHITp2 GHIT_2 gl GHIT_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGHITp3 hit hit_n GHIT_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGHITNn1 hit_n s_hit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -191,9 +231,9 @@ XGSOFFn3 s_off cmp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.2
 XGSOFFp1 GSOFF_1 hit_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSOFFp2 GSOFF_2 blk_n GSOFF_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSOFFp3 s_off cmp GSOFF_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGOFFn1 off HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGOFFn1 off clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFn2 off off_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGOFFp1 GOFF_1 HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGOFFp1 GOFF_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGOFFp2 off off_n GOFF_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGOFFNn1 off_n s_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFNn2 off_n off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -206,10 +246,14 @@ XCOFFN off_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * A small copy of M1 on the same gate carries at most a few uA at 0.6 V above the battery and
 * reads high above about VBAT + 70 mV. ARM records the rise after the off edge, DONE the fall.
 XM1D dd gc NODE VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND dd nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sink runs only once the off decision is latched. At about 2 uA it pulls dd down within
+* 10 to 20 ns of the node falling through VBAT + 0.1 V, so the low-side switch clamps the node
+* before it reaches ground; a reference-sized sink took 90 ns.
+XND dd nref dd_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDS dd_s off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDOFF dd en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIABn above_n dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIABp above_n dd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIABn above_n dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIABp above_n dd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIABBn above above_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIABBp above above_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ARM waits about 30 ns after the off edge, so that the turn-off step of NODE has passed.
@@ -225,9 +269,9 @@ XGSARMn1 s_arm off_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29
 XGSARMn2 s_arm above_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGSARMp1 GSARM_1 off_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSARMp2 s_arm above_n GSARM_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGARMn1 arm HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGARMn1 arm clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGARMn2 arm arm_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGARMp1 GARM_1 HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGARMp1 GARM_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGARMp2 arm arm_n GARM_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGARMNn1 arm_n s_arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGARMNn2 arm_n arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,9 +283,9 @@ XGSDONEn1 s_done arm_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as
 XGSDONEn2 s_done above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGSDONEp1 GSDONE_1 arm_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSDONEp2 s_done above GSDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGDONEn1 ended HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEn1 ended clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGDONEn2 ended ended_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGDONEp1 GDONE_1 HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDONEp1 GDONE_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGDONEp2 ended ended_n GDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGDONENn1 ended_n s_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGDONENn2 ended_n ended VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

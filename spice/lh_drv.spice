@@ -1,5 +1,5 @@
 * lh_drv: low-side gate drive of S1 and SN, hand-over and END
-.subckt lh_drv S1_HOLD SN_HOLD OS WIN DONE_N DONE_I ON_N ON_I G_S1 G_SN END VBAT VSS
+.subckt lh_drv S1_HOLD SN_HOLD OS WIN DONE_N DONE_I ON_N ON_I IBP G_S1 G_SN END VBAT VSS
 
 * gate sense for the hand-over
 * The released switch opens only once the other gate has crossed mid-rail, so
@@ -84,24 +84,32 @@ XMB1Bn s1_b s1_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 
 XMB1Cp s1_c s1_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB1Cn s1_c s1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB1Dp G_S1 s1_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* strong pull-down only once S1_HOLD has been low for a few us
+* strong pull-down only once the timer has run
 XMB1Dn G_S1 s1_c g_s1_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMB1De g_s1_pd g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* The hand-over releases a held switch through this weak pull-down alone, so the
-* switch opens over 2 to 4 us instead of a few ns. In the whole chip this is not yet
-* slow enough to damp the current left in L_H.
-XMB1Dw1 G_S1 s1_c g_s1_w1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB1Dw2 g_s1_w1 s1_c g_s1_w2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB1Dw3 g_s1_w2 s1_c g_s1_w3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB1Dw4 g_s1_w3 s1_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold-low timer
-XMT1p1 g_s1_t1 S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1p2 g_s1_t2 S1_HOLD g_s1_t1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1p3 g_s1_late S1_HOLD g_s1_t2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Released slowly until the timer below has run. A 1/100 copy of the switch, diode-connected,
+* first pulls the gate down to where the switch is about 2 kohm, so the start of the slow part
+* follows the switch's own threshold. The sink, 64 reference units or about 110 nA, then ramps
+* the gate at about 85 mV/us, a decade of switch conductance every 1.4 to 1.7 us.
+XMR1s G_S1 s1_c g_s1_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR1d g_s1_rep g_s1_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS1s G_S1 g_s1_slow g_s1_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1k g_s1_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMS1np g_s1_slow_x s1_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1pp g_s1_slow g_s1_fast g_s1_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1na g_s1_slow s1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1nb g_s1_slow g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold-low timer, about 100 us from one bias unit into 50 fF
+* The strong pull-down waits for it, so every fall of the HOLD takes the slow path above.
+XMT1i g_s1_ti IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1s g_s1_late S1_HOLD g_s1_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1n g_s1_late S1_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1c VSS g_s1_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT1ap g_s1_late_n g_s1_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1an g_s1_late_n g_s1_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1c g_s1_late VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* snaps the node to the battery once the inverter has turned
+XMT1f g_s1_snap g_s1_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1g g_s1_late S1_HOLD g_s1_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1ap g_s1_late_n g_s1_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT1an g_s1_late_n g_s1_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1bp g_s1_fast g_s1_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1bn g_s1_fast g_s1_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -113,26 +121,42 @@ XMBNBn sn_b sn_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 
 XMBNCp sn_c sn_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMBNCn sn_c sn_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBNDp G_SN sn_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* strong pull-down only once SN_HOLD has been low for a few us
+* strong pull-down only once the timer has run
 XMBNDn G_SN sn_c g_sn_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMBNDe g_sn_pd g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* The hand-over releases a held switch through this weak pull-down alone, so the
-* switch opens over 2 to 4 us instead of a few ns. In the whole chip this is not yet
-* slow enough to damp the current left in L_H.
-XMBNDw1 G_SN sn_c g_sn_w1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMBNDw2 g_sn_w1 sn_c g_sn_w2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMBNDw3 g_sn_w2 sn_c g_sn_w3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMBNDw4 g_sn_w3 sn_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold-low timer
-XMTNp1 g_sn_t1 SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMTNp2 g_sn_t2 SN_HOLD g_sn_t1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMTNp3 g_sn_late SN_HOLD g_sn_t2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Released slowly until the timer below has run. A 1/100 copy of the switch, diode-connected,
+* first pulls the gate down to where the switch is about 2 kohm, so the start of the slow part
+* follows the switch's own threshold. The sink, 64 reference units or about 110 nA, then ramps
+* the gate at about 85 mV/us, a decade of switch conductance every 1.4 to 1.7 us.
+XMRNs G_SN sn_c g_sn_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRNd g_sn_rep g_sn_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSNs G_SN g_sn_slow g_sn_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNk g_sn_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMSNnp g_sn_slow_x sn_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNpp g_sn_slow g_sn_fast g_sn_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNna g_sn_slow sn_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNnb g_sn_slow g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold-low timer, about 100 us from one bias unit into 50 fF
+* The strong pull-down waits for it, so every fall of the HOLD takes the slow path above.
+XMTNi g_sn_ti IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTNs g_sn_late SN_HOLD g_sn_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTNn g_sn_late SN_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNc VSS g_sn_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMTNap g_sn_late_n g_sn_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNan g_sn_late_n g_sn_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNc g_sn_late VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* snaps the node to the battery once the inverter has turned
+XMTNf g_sn_snap g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNg g_sn_late SN_HOLD g_sn_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNap g_sn_late_n g_sn_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTNan g_sn_late_n g_sn_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTNbp g_sn_fast g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTNbn g_sn_fast g_sn_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp reference, two bias units, always on
+* The sinks must start within a few hundred ns of a hand-over, and their gates take about
+* 0.2 ms to charge from nA, so the reference runs all the time (1.7 nA). The MIM keeps a
+* sink's drain step from kicking it by more than about 20 %.
+XMLm ramp_ref IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLd ramp_ref ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLc ramp_ref VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * END = DONE_N | DONE_I | WIN
 XMENDPA end_x1 DONE_N VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,9 +20,10 @@ module lh_seq_tb;
     real transducer = 0.0, pin = 0.0, copy = 0.0, noise = 0.0;
     logic done_n = 1'b0, done_i = 1'b0, win = 1'b0;
     logic skip_diode = 1'b0;
+    logic stray = 1'b0;
     integer failures = 0, unknown = 0, fires = 0, step = 0;
 
-    assign end_event = done_n | done_i | win;
+    assign end_event = done_n | done_i | win | stray;
 
     task automatic check(input logic condition, input string what);
         if (!condition) begin
@@ -99,11 +100,30 @@ module lh_seq_tb;
         expect_no_unknown("after reset");
         check(restart, "restart is set after reset");
 
+        // an END with no fire, while RESTART is set, changes nothing
+        #2000.0e3;
+        polarity = s1_hold;
+        if (!fire) begin
+            stray = 1'b1;
+            #1000 stray = 1'b0;
+            #1 check(restart && s1_hold == polarity, "a stray END during the restart moved the sequencer");
+        end
+
         // four events in each polarity from the restart
         count = fires;
         #(8.0 * HALF_NS);
         check(fires - count >= 7 && fires - count <= 9, $sformatf("%0d fires in eight halves", fires - count));
         check(!restart, "restart clears at the first END");
+
+        // an END between events changes nothing
+        wait (!fire);
+        #1000.0e3;
+        polarity = s1_hold;
+        if (!fire) begin
+            stray = 1'b1;
+            #1000 stray = 1'b0;
+            #1 check(s1_hold == polarity && !restart, "a stray END between events moved the sequencer");
+        end
 
         // an event that no diode delivers ends at WIN and still swaps the pins
         polarity = s1_hold;

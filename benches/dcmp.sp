@@ -134,7 +134,7 @@ while run < 5
   echo "on_delay_ns = $&on_delay_ns"
 
   * DONE after the node falls back through the battery, the hand-over's start
-  meas tran tback when over=0 fall=1 td=20.25u
+  meas tran tback when over=0 fall=1 td=20.05u
   meas tran tdone when done=vh rise=1 td=19.9u
   let done_delay_ns = (tdone - tback)*1e9
   echo "done_delay_ns = $&done_delay_ns"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. A second reading of the plan later added the two cases at the end (S1 and S2). Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. Later readings added the cases R15 to R20 and S2. Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R2
      - After the diode turned off, the free pin rang through zero and sat on a junction clamp until a late, clocked swap, which then kicked the newly sensed pin.
      - high
-     - The hand-over is local to lh_drv: DONE grounds the delivering pin within about 10 ns, before the sequencer hears of it. The held switch is now released gradually (see S1).
+     - The hand-over is local to lh_drv: DONE grounds the delivering pin within about 10 ns, before the sequencer hears of it. The held switch is released gradually (R15).
      - Lowest PZT and LX voltage after the first event in both harvest benches, at every corner (rows ``pin_undershoot_*``, at least -0.1 V).
    * - R3
      - A clocked sequencer of about 25 flops leaks 1.4 to 2.5 nJ a cycle at the fast corner, more than the net gain at 0.35 V, and no bench saw its 1.8 V current.
@@ -87,11 +87,36 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - medium
      - The interlock is mutual: lh_dcmp turns its PMOS on only while the low-side gate of its node is low.
      - ``dcmp`` bench; the whole-chip run with reset, BIAS_OK and TEST_FIRE stepped 0 to 60 ns after OS falls is not built yet (pending).
-   * - S1
-     - At 4.5 V the released pin is thrown above VBAT and then below ground by the inductor current still flowing when the swap happens (0.17 to 0.34 mA, decaying over more than 100 us).
+   * - R15
+     - With the old held switch opened abruptly after the new one clamps, 0.09 to 0.15 mA is still flowing in L_H, and the released pin rings with its own few pF from above VBAT down onto its junction. The first whole-chip run threw PZT to 4.3 V after its first event and fired no later peak.
      - high
-     - The held switch is released through a weak pull-down alone, so it opens over 2 to 4 us; its strong pull-down is enabled only once its HOLD has been low for a few us, so the end of energizing keeps its fast edge. The diode on the released pin stays off because it may turn on only while that pin's low-side gate is low.
-     - ``drive`` bench (row ``drive_release``); rows ``pin_undershoot_*`` hold both harvest benches to -0.1 V. Still open: in the whole chip the release passes S1 through its kilo-ohm range too fast, and PZT was thrown to 4.3 V after the first event at 1.2 V (pending ``held_switch_release``).
+     - lh_drv releases a held switch in two steps: a small diode-connected copy of the switch pulls the gate quickly to about a volt, where the switch is still some tens of ohms, and a sink of 104 units of a bias reference then ramps the gate at about 80 mV/us. The conductance falls a decade every 1.3 to 1.7 us between 1 kohm and 1 Mohm at every corner, and the switch reaches 1 Mohm 9 to 12 us after the clamp. DONE now comes within 2 to 10 ns of the node falling back through VBAT, so the clamp lands before the node reaches ground.
+     - ``drive`` bench at every corner (rows ``drive_release_fast`` and ``drive_release_slow``, microseconds per decade); ``dcmp`` bench (``done_delay_ns``); rows ``pin_undershoot_*`` on both harvest benches.
+   * - R16
+     - A gate computed from HOLD, OS and the hand-over lets the HOLD change that follows END cut the release short with a fast edge.
+     - high
+     - The strong pull-down of each low-side gate waits for a hold-low timer of about 100 us, started by the fall of its HOLD, so every fall of a HOLD takes the slow path. Only the end of OS, long after the timer, uses the fast edge.
+     - ``drive`` bench, three hand-overs with the HOLD changing 0.1, 1 and 5 us into the release.
+   * - R17
+     - A restart frees a pin abruptly while the precharge rings through both switches, and a DONE that follows is an END with no event.
+     - high
+     - Not built yet: the 2 to 4 ms hold of both switches after a restart. A DONE cannot come outside an event any more (R20), and the sequencer ignores an END that ends no fire.
+     - Pending (``restart_hold``, ``restart_bench``).
+   * - R18
+     - A wrong-half restart pulls the pin onto its junction near -0.6 V for up to 10 us.
+     - medium
+     - To be stated in the datasheet.
+     - Pending (``restart_bench``, ``datasheet``).
+   * - R19
+     - The energy table left out the precharge that each delivery leaves on C_PZT, part of which the release burns.
+     - low
+     - Counted by the harvest benches, which integrate the supply currents over a whole period.
+     - ``harvest_1v2`` (rows ``harvest``, ``efficiency``).
+   * - R20
+     - With its node free for a half-cycle and its comparator unpowered, the ARM and DONE latches of lh_dcmp flipped together within one long simulator step, and the false DONE grounded a pin with no event.
+     - high
+     - Every latch of lh_dcmp is held cleared whenever no event is in progress (FIRE, stretched by 0.5 to 1.9 us, with its own HOLD low), so each has a single stable state between events. lh_seq toggles POL and clears RESTART only on an END that ends a fire.
+     - ``dcmp_idle`` bench at every corner (row ``dcmp_idle``, node free for 5 ms, kicks on VSS, VBAT and the node, 50 us steps); the sequencer testbench with a stray END during a restart and between events.
    * - S2
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high

@@ -246,11 +246,14 @@ XCOFFN off_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * A small copy of M1 on the same gate carries at most a few uA at 0.6 V above the battery and
 * reads high above about VBAT + 70 mV. ARM records the rise after the off edge, DONE the fall.
 XM1D dd gc NODE VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The sink runs only once the off decision is latched. At about 2 uA it pulls dd down within
-* 10 to 20 ns of the node falling through VBAT + 0.1 V, so the low-side switch clamps the node
-* before it reaches ground; a reference-sized sink took 90 ns.
-XND dd nref dd_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNDS dd_s off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND dd nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A second sink of about 2 uA joins once ARM has seen the node high. It pulls dd down within
+* a few ns of the node falling back through VBAT + 0.1 V, so the low-side switch clamps the
+* node before it reaches ground; the first sink alone took 90 ns. Before ARM the first sink
+* alone keeps the threshold near VBAT + 50 mV, which a late trip with little current left
+* still crosses.
+XNDF dd nref dd_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDS dd_s arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDOFF dd en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIABn above_n dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIABp above_n dd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -76,6 +76,23 @@ module lh_seq_tb;
             check(phase < 0.5e6 && phase > -0.5e6, "fire more than 0.5 ms from a peak");
     end
 
+    // waits are bounded, so a sequencer that stops fails the bench instead of hanging it
+    task automatic wait_fire_low;
+        fork
+            wait (!fire);
+            #(2.0 * HALF_NS) check(1'b0, "FIRE stayed high for a whole period");
+        join_any
+        disable fork;
+    endtask
+
+    task automatic wait_next_fire(input integer count);
+        fork
+            wait (fires > count);
+            #(2.0 * HALF_NS) check(1'b0, "no fire for a whole period");
+        join_any
+        disable fork;
+    endtask
+
     task automatic expect_no_unknown(input string when);
         if ((^{s1_hold, sn_hold, fire, armed, restart}) === 1'bx) begin
             unknown++;
@@ -116,7 +133,7 @@ module lh_seq_tb;
         check(!restart, "restart clears at the first END");
 
         // an END between events changes nothing
-        wait (!fire);
+        wait_fire_low();
         #1000.0e3;
         polarity = s1_hold;
         if (!fire) begin
@@ -129,7 +146,7 @@ module lh_seq_tb;
         polarity = s1_hold;
         skip_diode = 1'b1;
         count = fires;
-        wait (fires > count);
+        wait_next_fire(count);
         #25000;
         skip_diode = 1'b0;
         check(s1_hold != polarity, $sformatf("WIN swapped the pins (s1_hold %b, was %b, win %b, fire %b)", s1_hold, polarity, win, fire));
@@ -139,7 +156,7 @@ module lh_seq_tb;
 
         // bias lost during a delivery
         count = fires;
-        wait (fires > count);
+        wait_next_fire(count);
         #11000 bias_ok = 1'b0;
         #1 check(s1_hold && sn_hold, "loss of bias holds both pins");
         expect_no_unknown("without bias");

@@ -99,7 +99,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 11 CPU minutes) |
+| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 11 CPU minutes); while the row harvest_typical is open the bench stops on its 2 % peak check and says so |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run signoff/leeharv.toml` whole, then it prints signoff/pending |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.

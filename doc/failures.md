@@ -46,9 +46,25 @@ A sizing run stopped with "Error: time reversal (0.007814345272->0.007814344661)
 
 In the first whole-chip run at 1.2 V the first event delivered 2.1 nC, but POL and RESTART never changed, so the chip stopped after one event. A trace of lh_seq inside the run showed END going 0, x, 1 in one step: the bridge into d_cosim had a band between its thresholds (0.6 and 1.0 V), a sample inside it reached Icarus as x, and both 0 to x and x to 1 are rising edges, so POL toggled twice. The bridge now has one threshold at 0.9 V.
 
-## Released pin thrown to 4.3 V after the first delivery (open)
+## Released pin thrown to 4.3 V after the first delivery
 
-With the d_cosim bridge mended, the first event at 1.2 V peaks and the typical corner delivered 2.1 nC into the battery and handed over as designed: DONE_N, SN on, POL toggled, RESTART cleared. When S1 then opened, 2.6 us after SN, PZT jumped to 4.3 V and rang below ground, and no later peak fired. The gradual release passes S1 through its kilo-ohm range in well under a microsecond, because the gate is pulled down at about 1 V/us through that range, so it does not damp the current trapped in L_H, which is what the second reading of the plan predicted. The next step is a release that holds the gate near threshold for several microseconds (a pull-down of a few tens of nA, for example 20 Mohm of res_xhigh_po behind a switch) with a hold-low timer of more than 100 us; it is listed in signoff/pending.
+With the d_cosim bridge mended, the first event at 1.2 V peaks and the typical corner delivered 2.1 nC into the battery and handed over as designed, but when S1 then opened, 2.6 us after SN, PZT jumped to 4.3 V and rang below ground, and no later peak fired. The weak pull-down passed S1 through its kilo-ohm range in well under a microsecond, so it did not damp the current trapped in L_H. The release is now a replica drop and a ramp: a diode-connected copy of the switch pulls the gate to just above threshold, and a sink of 64 units of a bias reference ramps it at about 85 mV/us, a decade of conductance every 1.3 to 1.5 us at every corner (drive bench). The strong pull-down waits for a hold-low timer of about 100 us, so every fall of a HOLD takes the slow path.
+
+## Released gate dropped to the 2 kohm point saturated S1
+
+The first replica was a 1/100 copy of S1. It dropped the gate to where S1 is 2 kohm for small signals, but a subthreshold switch carries at most about its conductance times kT/q, some 15 uA there, and the 0.17 mA left in L_H threw PZT to 1.2 V. The replica is now the smallest device (W = 0.42 um, L = 1 um), so the drop ends where S1 can still carry about 1 mA, and the ramp starts from there. The sink was enlarged so that the decade time stayed within 1 to 2 us.
+
+## Release rate read from the pin current
+
+The drive bench first took S1's conductance as its drain current over a 10 mV bias. While the gate ramps, the drain overlap charge alone is tens of nA, so the switch looked stuck near 1 Mohm. The bench now sweeps a second power stage's gate once and reads the gate voltages for 1 kohm and 1 Mohm from that map.
+
+## Ramp reference too slow to start from nothing
+
+A reference leg switched on at FIRE took hundreds of us to charge the sinks' gates from a few nA, and a 40-unit mirror on IBP doubled the bias start-up. The reference now runs all the time from two IBP units (1.7 nA), with a small MIM against the kick of a sink's drain; the startup bench carries lh_drv as a load of IBP.
+
+## DONE 90 ns after the node fell back
+
+In the whole chip at 1.2 V peaks and the typical corner, LX fell from VBAT to -0.55 V before SN clamped it, because DONE came about 90 ns after the node passed VBAT, and the 0.17 mA then trapped in L_H was more than the release could damp. The detector node of the small M1 copy was discharged by a 0.25 uA sink. A second sink of about 2 uA now joins once ARM has seen the node high, and DONE comes 2 to 10 ns after the node passes VBAT at tt and slow (dcmp bench, done_delay_ns). Joining it at the off decision instead raised the detection threshold so far that at the fast corner and 0.35 V peaks ARM never saw the node high and no DONE came.
 
 ## A flip-flop of the sequencer changed state within one step (open)
 
@@ -57,3 +73,27 @@ In a 0.35 V run at the typical corner and 2.7 V, RESTART (a sky130_fd_sc_hd__dfs
 ## res_xhigh_po nodes and the slow corner (open)
 
 Two trim runs at the slow corner stopped with "Timestep too small" on a node inside the res_xhigh_po copy of lh_peak, after a singular-matrix warning on the degeneration of lh_bias, and several mismatch samples at slow stopped with a model expression out of range. Both are simulator failures, not circuit ones, but they void the run; they are listed in signoff/pending.
+
+## ON could rise outside an event with HIT held in reset
+
+Once every latch of lh_dcmp was cleared outside an event, the idle bench still saw ON and HIT rise at the fast corner with FIRE low, when the free node was thrown above VBAT. The complement output of the HIT latch is a NOR of its set input and HIT, so during reset it followed the comparator, and ON reads that complement. The set input of HIT is now gated by the same clear, so every latch is fully driven while it is cleared.
+
+## Event stretch spent half its energy in crossbar current
+
+The first stretch of FIRE in lh_dcmp discharged a node through a long NMOS chain into a long-channel inverter. It lasted only 0.43 us at tt and cost about 10 pJ an event, half of it crossbar current during the slow ramp. It is now a PMOS charge chain into a MIM with an inverter whose pull-up is off once FIRE has fallen, and the window opens only on the comparator whose HOLD is low.
+
+## Idle latches of lh_dcmp flipped with no input
+
+In the first whole-chip runs the ARM and DONE latches of an unpowered comparator flipped together within one long step, with every set input low. Every latch is now held cleared whenever no event is in progress (FIRE, stretched by 0.5 to 1.9 us, with its own HOLD low). The dcmp_idle bench, with the node free for 5 ms, kicks on VSS, VBAT and the node and 50 us steps, counts 0 edges at every corner; the earlier cell gave 4 at fast there.
+
+## Reverse trip of a slow seed
+
+At the slow corner seed 5 opened DN 14 uA after the current reversed. One more current unit in the gain stage raises the built-in offset from 21 % to 25 % of the sink current (about 6 mV), and all eight slow seeds now open 0.05 to 0.17 mA before the reversal. The body diode carries a little more, so the delivered charge at 0.35 V peaks falls by 2 to 5 %.
+
+## The sequencer testbench hung on the planted fault
+
+With a stray END added between events, the testbench waited for FIRE to fall, and on the planted FIRE-not-held fault it waited for ever until Icarus was stopped after 600 s. Every wait of the testbench is now bounded by a whole period and counts a failure when it runs out.
+
+## Whole-chip harvest at 1.2 V not yet repeatable (open)
+
+After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), because S1 and SN still conduct for a few microseconds of the precharge's 25 kHz ring, and one event ran with the wrong polarity. The run logged 45 'time reversal' messages from the Icarus shim of d_cosim, and a rerun of an unchanged deck took a different trajectory, so part of the spread may be the co-simulation rather than the circuit. Both are listed in signoff/pending.

@@ -96,4 +96,4 @@ With a stray END added between events, the testbench waited for FIRE to fall, an
 
 ## Whole-chip harvest at 1.2 V not yet repeatable (open)
 
-After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), because S1 and SN still conduct for a few microseconds of the precharge's 25 kHz ring, and one event ran with the wrong polarity. The run logged 45 'time reversal' messages from the Icarus shim of d_cosim, and a rerun of an unchanged deck took a different trajectory, so part of the spread may be the co-simulation rather than the circuit. Both are listed in signoff/pending.
+After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), because S1 and SN still conduct for a few microseconds of the precharge's 25 kHz ring, and one event ran with the wrong polarity. The run logged 45 'time reversal' messages from the Icarus shim of d_cosim. The same deck repeats its figures exactly, but a rerun that changed only the vectors it writes took a different path after the first event, so part of the spread may be the co-simulation rather than the circuit. Both are listed in signoff/pending.

@@ -24,7 +24,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit eaa7d05, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit f0e12c6, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Run: `signoff run signoff/leeharv.toml` on commit eaa7d05, verdict OPEN.
 | missed peaks, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0 |  |  |  |  |  | not measured |
 | charge pulled back from the battery at diode turn-off over forward charge, 0.35 V peaks, extracted comparators | at most 2 |  | % |  |  |  | not measured |
 | reverse charge, 0.35 V peaks, mismatch at slow, 0 C, extracted comparators | at most 2 |  | % |  |  |  | not measured |
-| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 17.455 | nA | tt vdd=3.6 | 17.455 | 17.455 | met on the schematic |
-| bias settled after the supply ramp | at most 5 | 0.5298 | ms | slow | 0.30867 | 0.5298 | met on the schematic |
+| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 18.824 | nA | tt vdd=3.6 | 18.824 | 18.824 | met on the schematic |
+| bias settled after the supply ramp | at most 5 | 0.52991 | ms | slow | 0.3091 | 0.52991 | met on the schematic |
 | real-number model against transistors, net energy per cycle, 1.2 V peaks, 3.6 V battery | at most 10 |  | % |  |  |  | not measured |
 | self-checking sequencer bench around the model, Icarus | at most 0 |  |  |  |  |  | not measured |
 | sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -56,17 +56,19 @@ Run: `signoff run signoff/leeharv.toml` on commit eaa7d05, verdict OPEN.
 | lowest PZT voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
 | lowest LX voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
 | self-checking sequencer testbench in a behavioural harvester, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| low-side gate fall into lh_power at the end of energizing | at most 20 | 0.91329 | ns | slow | 0.76134 | 0.91329 | met on the schematic |
-| a switch released at the hand-over opens over at least 1 us | at least 1 | 2.1883 | us | fast | 2.1883 | 3.641 | met on the schematic |
+| low-side gate fall into lh_power at the end of energizing | at most 20 | 1.2837 | ns | slow | 0.77455 | 1.2837 | met on the schematic |
+| released switch, time per decade of conductance from 1 kohm to 1 Mohm, fastest of three hand-overs with the HOLD changing 0.1, 1 and 5 us into them | at least 1 | 1.343 | us | fast | 1.343 | 1.5807 | met on the schematic |
+| the same, slowest of the three | at most 2 | 1.587 | us | slow | 1.3523 | 1.587 | met on the schematic |
 | S1 stays off while DI conducts, and turns on after | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | S1 and SN on-resistance, gate at the battery | at most 3 | 2.6231 | ohm | slow | 2.2438 | 2.6231 | met on the schematic |
 | DN and DI on-resistance, gate at ground | at most 20 | 17.57 | ohm | slow | 12.639 | 17.57 | met on the schematic |
 | no ON or DONE during a 10 us energizing pulse with 2 ns low-side edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | gate edges of the diode switch per event (one on, one off) | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| node above the battery to switch on | at most 50 | 26.21 | ns | slow | 5.18 | 26.21 | met on the schematic |
+| node above the battery to switch on | at most 50 | 26.42 | ns | slow | 5.32 | 26.42 | met on the schematic |
 | DONE rises after the event and clears on HOLD | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| switch current at the off decision, current falling at 2.25 mA/us, before the reversal | at least 0 | 0.06708 | mA | slow | 0.06708 | 0.553 | met on the schematic |
-| the same, mismatch at slow | at least 0 | -0.014204 | mA | slow sample 5 | -0.014204 | 0.14311 | missed on the schematic |
+| latch, ON or DONE edges of an unpowered comparator with its node free for 5 ms, FIRE low, kicks on VSS, VBAT and the node, long steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| switch current at the off decision, current falling at 2.25 mA/us, before the reversal | at least 0 | 0.11001 | mA | slow | 0.11001 | 0.65446 | met on the schematic |
+| the same, mismatch at slow | at least 0 | 0.03018 | mA | slow sample 5 | 0.03018 | 0.1302 | met on the schematic |
 | PK rise against the peak of a (1 - cos) half at 0.35 V, nominal tau | at least -0.5, at most 0.5 | 0.20939 | ms | slow | -0.062282 | 0.20939 | met on the schematic |
 | the same at tau = 0.136 ms | at least -0.5, at most 0.5 | -0.10295 | ms | fast | -0.10295 | -0.013684 | met on the schematic |
 | the same at tau = 0.274 ms | at least -0.5, at most 0.5 | 0.23104 | ms | slow | 0.16707 | 0.23104 | met on the schematic |

@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R15
      - With the old held switch opened abruptly after the new one clamps, 0.09 to 0.15 mA is still flowing in L_H, and the released pin rings with its own few pF from above VBAT down onto its junction. The first whole-chip run threw PZT to 4.3 V after its first event and fired no later peak.
      - high
-     - lh_drv releases a held switch in two steps: a small diode-connected copy of the switch pulls the gate quickly to about a volt, where the switch is still some tens of ohms, and a sink of 104 units of a bias reference then ramps the gate at about 80 mV/us. The conductance falls a decade every 1.3 to 1.7 us between 1 kohm and 1 Mohm at every corner, and the switch reaches 1 Mohm 9 to 12 us after the clamp. DONE now comes within 2 to 10 ns of the node falling back through VBAT, so the clamp lands before the node reaches ground.
+     - lh_drv releases a held switch in two steps: a small diode-connected copy of the switch pulls the gate quickly to about 0.9 V, where the switch is still some tens of ohms, and a sink of 104 units of a bias reference then ramps the gate at about 80 mV/us. The conductance falls a decade every 1.3 to 1.6 us between 1 kohm and 1 Mohm at every corner, and the switch reaches 1 Mohm 6.8 to 7.4 us after the clamp. DONE now comes within 2 to 10 ns of the node falling back through VBAT, so the clamp lands before the node reaches ground.
      - ``drive`` bench at every corner (rows ``drive_release_fast`` and ``drive_release_slow``, microseconds per decade); ``dcmp`` bench (``done_delay_ns``); rows ``pin_undershoot_*`` on both harvest benches.
    * - R16
      - A gate computed from HOLD, OS and the hand-over lets the HOLD change that follows END cut the release short with a fast edge.

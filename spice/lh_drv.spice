@@ -88,10 +88,10 @@ XMB1Dp G_S1 s1_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17
 XMB1Dn G_S1 s1_c g_s1_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMB1De g_s1_pd g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
-* first pulls the gate down to about a volt, where the switch is still some 20 ohm and can
+* first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
 * The sink, 104 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.4 to 1.7 us, and the switch is at 1 Mohm 9 to 12 us after the clamp.
+* of switch conductance every 1.3 to 1.6 us, and the switch is at 1 Mohm 7 us after the clamp.
 XMR1s G_S1 s1_c g_s1_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR1d g_s1_rep g_s1_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1s G_S1 g_s1_slow g_s1_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -126,10 +126,10 @@ XMBNDp G_SN sn_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17
 XMBNDn G_SN sn_c g_sn_pd VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMBNDe g_sn_pd g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
-* first pulls the gate down to about a volt, where the switch is still some 20 ohm and can
+* first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
 * The sink, 104 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.4 to 1.7 us, and the switch is at 1 Mohm 9 to 12 us after the clamp.
+* of switch conductance every 1.3 to 1.6 us, and the switch is at 1 Mohm 7 us after the clamp.
 XMRNs G_SN sn_c g_sn_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRNd g_sn_rep g_sn_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSNs G_SN g_sn_slow g_sn_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

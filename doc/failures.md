@@ -48,11 +48,11 @@ In the first whole-chip run at 1.2 V the first event delivered 2.1 nC, but POL a
 
 ## Released pin thrown to 4.3 V after the first delivery
 
-With the d_cosim bridge mended, the first event at 1.2 V peaks and the typical corner delivered 2.1 nC into the battery and handed over as designed, but when S1 then opened, 2.6 us after SN, PZT jumped to 4.3 V and rang below ground, and no later peak fired. The weak pull-down passed S1 through its kilo-ohm range in well under a microsecond, so it did not damp the current trapped in L_H. The release is now a replica drop and a ramp: a diode-connected copy of the switch pulls the gate to just above threshold, and a sink of 64 units of a bias reference ramps it at about 85 mV/us, a decade of conductance every 1.3 to 1.5 us at every corner (drive bench). The strong pull-down waits for a hold-low timer of about 100 us, so every fall of a HOLD takes the slow path.
+With the d_cosim bridge mended, the first event at 1.2 V peaks and the typical corner delivered 2.1 nC into the battery and handed over as designed, but when S1 then opened, 2.6 us after SN, PZT jumped to 4.3 V and rang below ground, and no later peak fired. The weak pull-down passed S1 through its kilo-ohm range in well under a microsecond, so it did not damp the current trapped in L_H. The release is now a replica drop and a ramp: a diode-connected copy of the switch pulls the gate to just above threshold, and a sink of 104 units of a bias reference ramps it at about 80 mV/us, a decade of conductance every 1.3 to 1.6 us at every corner (drive bench in the CI run named in the README). The strong pull-down waits for a hold-low timer of about 100 us, so every fall of a HOLD takes the slow path.
 
 ## Released gate dropped to the 2 kohm point saturated S1
 
-The first replica was a 1/100 copy of S1. It dropped the gate to where S1 is 2 kohm for small signals, but a subthreshold switch carries at most about its conductance times kT/q, some 15 uA there, and the 0.17 mA left in L_H threw PZT to 1.2 V. The replica is now the smallest device (W = 0.42 um, L = 1 um), so the drop ends where S1 can still carry about 1 mA, and the ramp starts from there. The sink was enlarged so that the decade time stayed within 1 to 2 us.
+The first replica was a 1/100 copy of S1. It dropped the gate to where S1 is 2 kohm for small signals, but a subthreshold switch carries at most about its conductance times kT/q, some 15 uA there, and the 0.17 mA left in L_H threw PZT to 1.2 V. A replica of the smallest width (W = 0.42 um) then pulled the gate down too slowly, for microseconds, while the precharge rang through S1. The replica is now W = 2 um, L = 8 um, whose drop ends near 0.9 V, where S1 is some tens of ohms and can carry the current left in L_H, within about 0.5 us; the ramp starts from there. The sink was enlarged so that the decade time stayed within 1 to 2 us.
 
 ## Release rate read from the pin current
 

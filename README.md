@@ -24,7 +24,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit f0e12c6, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit 572b7d3, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

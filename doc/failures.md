@@ -96,4 +96,6 @@ With a stray END added between events, the testbench waited for FIRE to fall, an
 
 ## Whole-chip harvest at 1.2 V not yet repeatable (open)
 
-After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), because S1 and SN still conduct for a few microseconds of the precharge's 25 kHz ring, and one event ran with the wrong polarity. The run logged 45 'time reversal' messages from the Icarus shim of d_cosim. The same deck repeats its figures exactly, but a rerun that changed only the vectors it writes took a different path after the first event, so part of the spread may be the co-simulation rather than the circuit. Both are listed in signoff/pending.
+After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), and one event ran with the wrong polarity. Both are listed in signoff/pending.
+
+Cause found so far, from a rerun of the measured deck of harvest_1v2 at tt with the internal nodes of lh_dcmp, lh_drv and the shifters written out: at a truncation tolerance of 1 ngspice crossed each delivery in steps of 150 to 200 ns, and in the single 14 to 20 ns step that followed, DN turned off, OFF, ARM and DONE of lh_dcmp all set, SN turned on and LX fell from VBAT to ground, with 1.0 to 1.3 mA still flowing in L_H. This happened in all four events of that run. ARM alone needs about 30 ns after OFF, and the node can fall only once the body diode has carried the rest of the current, so the step is the simulator's, not the circuit's (the case the tool notes describe: latches that change state within one step after a long one). The 1 mA left in L_H then rings into C_PZT through S1 and SN and adds about 0.15 to 0.2 V to the precharge. The same deck, run to the first event with a truncation tolerance of 0.2, opened DN at 0.70 mA, LX rode the body diode for 366 ns, DONE came 1 ns after LX fell back through VBAT, and the precharge 30 us after the event was 0.085 V at a 1.09 V peak. That run took 192 s of CPU against 119 s at a tolerance of 1 for the same 7.9 ms. Fix, not yet made: a truncation tolerance for the sizing and measured runs at which no latch of lh_dcmp changes state without its input, chosen by comparing the trip current and DONE timing of whole runs at 1, 0.5 and 0.2; whole runs at 0.5 and 0.2 were started but did not finish in this session.

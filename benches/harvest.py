@@ -30,7 +30,7 @@ CPZT = 20e-9
 TSHIFT_S = 2.5e-3
 RESET_AT_S = 2.4e-3
 SIZING_STOP_S = 8.5e-3
-STOP_S = 23.2e-3
+STOP_S = 20.2e-3
 MAX_STEP_S = 50e-6
 
 
@@ -89,7 +89,8 @@ def kit_cells(netlists, folder):
     return path
 
 
-def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control, tolerance=1):
+def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control, tolerance=1,
+               charge_tolerance=1e-16):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     netlists = [ROOT / "spice" / "leeharv.spice"]
     if sequencer == "cosim":
@@ -106,10 +107,17 @@ def write_deck(name, sequencer, temp, vbat, vaon, settings, sources, control, to
     lines += [f".param {key}={value:.9g}" for key, value in settings.items()]
     lines.append(f".include {ROOT}/benches/harvest_fixture.sp")
     lines += sources
-    # A truncation tolerance of 1 (ngspice's own for XSPICE runs) keeps the steps
-    # short enough that no idle latch of the comparators flips within one step.
-    # The trim run holds both pins at ground, so it may take the usual 7.
-    lines.append(f".option trtol={tolerance} xtrtol={tolerance}")
+    # A truncation tolerance of 1 (ngspice's own for XSPICE runs) and a charge tolerance
+    # of 0.1 fC keep the steps short enough that no latch of the comparators flips within
+    # one step. A latch node carries at most 70 fC, and at ngspice's default charge
+    # tolerance of 10 fC the step control all but ignored it, so OFF, ARM and DONE of
+    # lh_dcmp could set together in one step (doc/failures.md). The trim run holds both pins at
+    # ground, so it may take the usual 7 and the default charge tolerance. KLU solves the
+    # matrix of the whole chip in about half the time of ngspice's default solver.
+    options = f"trtol={tolerance} xtrtol={tolerance} klu"
+    if charge_tolerance is not None:
+        options += f" chgtol={charge_tolerance:g}"
+    lines.append(f".option {options}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option noinit"] + control + [".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -130,6 +138,10 @@ def simulate(path, outputs):
     # "time reversal" and carries on; the two times need not align exactly.
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")
               and "in Icarus Shim VPI" not in line]
+    # ngspice lowercases the netlist, so an image under a path with capitals is not found,
+    # and d_cosim then runs with no ports and only warns
+    errors += [line.strip() for line in text.splitlines()
+               if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed on {path.name} (exit {status}): "
                          + "; ".join(errors[:3]) + f"; see {log}")
@@ -157,9 +169,10 @@ def trim_search(sequencer):
     sources = [f"Vtrim{bit} trim{bit}_src 0 {pwl(points)}" for bit, points in enumerate(trims)]
     sources += [f"Vtest test_src 0 {pwl(test)}", "Vreset reset_src 0 0"]
     stop = FIRST_SLOT_S + 16 * SLOT_S
-    settings = {"vbat_run": 3.6, "vaon_run": vaon, "idrive": 0, "tshift": TSHIFT_S}
+    settings = {"vbat_run": 3.6, "vaon_run": vaon, "idrive": 0, "iboost": 0, "tshift": TSHIFT_S}
     control = [f"tran 20n {stop:.6g} 0 500n", "wrdata trim.txt v(test_out)"]
-    path = write_deck("trim", sequencer, 27, 3.6, vaon, settings, sources, control, tolerance=7)
+    path = write_deck("trim", sequencer, 27, 3.6, vaon, settings, sources, control, tolerance=7,
+                      charge_tolerance=None)
     folder = simulate(path, ["trim.txt"])
     vectors = harvest_figures.load_table(folder / "trim.txt", ["v(test_out)"])
     widths = trim_widths(vectors["time"], vectors["v(test_out)"], vaon)
@@ -194,9 +207,13 @@ def run_sources(code, vaon):
 
 
 def size_drive(sequencer, code, peak, temp, vbat, vaon):
-    """One event at the corner gives the precharge that the delivery leaves on C_PZT."""
-    guess = OMEGA * CPZT * (peak - 0.9 * peak ** 2 / (2 * vbat)) / 2
-    settings = {"vbat_run": vbat, "vaon_run": vaon, "idrive": guess, "tshift": TSHIFT_S}
+    """One event at the named peak gives the precharge that the delivery leaves on C_PZT.
+
+    The sizing drive swings C_PZT by the named peak in its first half-cycle, as the
+    measured run's drive and boost together do, so the first event of both runs is the same.
+    """
+    settings = {"vbat_run": vbat, "vaon_run": vaon, "idrive": OMEGA * CPZT * peak / 2,
+                "iboost": 0, "tshift": TSHIFT_S}
     control = [f"tran 100n {SIZING_STOP_S:.6g} 0 {MAX_STEP_S:.6g}",
                "wrdata sizing.txt v(xdcr) v(pzt) v(test_out)"]
     path = write_deck("sizing", sequencer, temp, vbat, vaon, settings, run_sources(code, vaon), control)
@@ -207,10 +224,13 @@ def size_drive(sequencer, code, peak, temp, vbat, vaon):
 
 
 def drive_after_first_event(time, transducer, test_out, vaon, peak):
-    """Drive amplitude that gives the named peak once each delivery precharges C_PZT.
+    """Drive and first half-cycle boost that put every later peak at the named one.
 
     The event taken is the one that starts nearest the first drive peak; an
-    earlier event (a restart that fired on the way up) is passed over.
+    earlier event (a restart that fired on the way up) is passed over. 30 us after
+    it ends, C_PZT holds the precharge p. From there to the next peak a drive of
+    amplitude I swings it by dV (1 + cos(w tau)) / 2, where dV = 2 I / (w C_PZT) and
+    tau is the time since the first peak, so the next peak is p plus that swing.
     """
     first = TSHIFT_S + 5e-3
     rises = harvest_figures.crossings(time, test_out, vaon / 2, True)
@@ -226,16 +246,17 @@ def drive_after_first_event(time, transducer, test_out, vaon, peak):
     first_peak = float(numpy.max(numpy.abs(transducer[window])))
     if first_peak < 0.5 * peak:
         raise BenchError(f"the first peak of the sizing run is {first_peak:.3f} V, under half of {peak} V")
-    after = float(numpy.interp(ended[0] + 30e-6, time, transducer))
-    # the precharge grows with the square of the peak, and the first peak is short of it
-    precharge = abs(after) * (peak / first_peak) ** 2
+    settled = ended[0] + 30e-6
+    precharge = abs(float(numpy.interp(settled, time, transducer)))
     if precharge >= peak:
-        raise BenchError(f"the first event left {after:.3f} V on C_PZT, too much to size the drive")
-    return OMEGA * CPZT * (peak - precharge) / 2, first_peak, precharge
+        raise BenchError(f"the first event left {precharge:.3f} V on C_PZT, too much to size the drive")
+    swing = (peak - precharge) / ((1 + numpy.cos(OMEGA * (settled - first))) / 2)
+    drive = OMEGA * CPZT * swing / 2
+    return drive, OMEGA * CPZT * peak / 2 - drive, first_peak, precharge
 
 
-def measured_run(sequencer, code, drive, peak, temp, vbat, vaon):
-    settings = {"vbat_run": vbat, "vaon_run": vaon, "idrive": drive, "tshift": TSHIFT_S}
+def measured_run(sequencer, code, drive, boost, peak, temp, vbat, vaon):
+    settings = {"vbat_run": vbat, "vaon_run": vaon, "idrive": drive, "iboost": boost, "tshift": TSHIFT_S}
     control = [f"tran 100n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}",
                "wrdata harvest.txt " + " ".join(harvest_figures.COLUMNS)]
     path = write_deck("harvest", sequencer, temp, vbat, vaon, settings, run_sources(code, vaon), control)
@@ -257,10 +278,12 @@ def main(arguments):
         code, widths = trim_search(arguments[1])
         print(f"trim_code = {code}")
         print(f"trim_width_us = {widths[code] * 1e6:.4f}")
-        drive, first_peak, precharge = size_drive(arguments[1], code, peak, temp, vbat, vaon)
-        print(f"drive_ua = {drive * 1e6:.4f}")
+        drive, boost, first_peak, precharge = size_drive(arguments[1], code, peak, temp, vbat, vaon)
+        print(f"sizing_peak_v = {first_peak:.4f}")
         print(f"precharge_v = {precharge:.4f}")
-        results = measured_run(arguments[1], code, drive, peak, temp, vbat, vaon)
+        print(f"drive_ua = {drive * 1e6:.4f}")
+        print(f"boost_ua = {boost * 1e6:.4f}")
+        results = measured_run(arguments[1], code, drive, boost, peak, temp, vbat, vaon)
     except (BenchError, harvest_figures.RunError, ValueError) as error:
         print(f"harvest: {error}")
         return 1

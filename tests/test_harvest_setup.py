@@ -48,21 +48,26 @@ def test_missing_pulse_fails():
 
 def test_drive_from_first_event():
     time = numpy.linspace(0, 8.5e-3, 85001)
-    # first peak 1.0 V, then 0.2 V of precharge left after the event at 7.6 ms
-    transducer = numpy.where(time < 7.6e-3, numpy.minimum(time / 7.5e-3, 1.0), -0.2)
+    # first peak 1.2 V at 7.5 ms, then 0.2 V of precharge left after the event that ends at 7.6 ms
+    transducer = numpy.where(time < 7.6e-3, 1.2 * numpy.minimum(time / 7.5e-3, 1.0), -0.2)
     test_out = numpy.where((time > 7.59e-3) & (time < 7.6e-3), 1.8, 0.0)
-    drive, first_peak, precharge = harvest.drive_after_first_event(time, transducer, test_out, 1.8, 1.2)
-    assert first_peak == pytest.approx(1.0, rel=1e-3)
-    assert precharge == pytest.approx(0.2 * 1.44, rel=1e-3)
-    assert drive == pytest.approx(harvest.OMEGA * harvest.CPZT * (1.2 - 0.288) / 2, rel=1e-3)
+    drive, boost, first_peak, precharge = harvest.drive_after_first_event(time, transducer, test_out, 1.8, 1.2)
+    assert first_peak == pytest.approx(1.2, rel=1e-3)
+    assert precharge == pytest.approx(0.2, rel=1e-3)
+    # from 0.13 ms after the peak, the drive swings C_PZT by dV (1 + cos(w tau)) / 2 to the next peak
+    swing = 2 * drive / (harvest.OMEGA * harvest.CPZT)
+    tau = 7.63e-3 - 7.5e-3
+    assert precharge + swing * (1 + numpy.cos(harvest.OMEGA * tau)) / 2 == pytest.approx(1.2, rel=1e-3)
+    # drive and boost together swing the first half-cycle by the named peak
+    assert 2 * (drive + boost) / (harvest.OMEGA * harvest.CPZT) == pytest.approx(1.2, rel=1e-9)
 
 
 def test_early_restart_event_is_passed_over():
     time = numpy.linspace(0, 8.5e-3, 85001)
-    transducer = numpy.where(time < 7.6e-3, numpy.minimum(time / 7.5e-3, 1.0), -0.2)
+    transducer = numpy.where(time < 7.6e-3, 1.2 * numpy.minimum(time / 7.5e-3, 1.0), -0.2)
     test_out = numpy.where(((time > 7.59e-3) & (time < 7.6e-3)) | ((time > 2.5e-3) & (time < 2.51e-3)), 1.8, 0.0)
-    drive, first_peak, precharge = harvest.drive_after_first_event(time, transducer, test_out, 1.8, 1.2)
-    assert precharge == pytest.approx(0.2 * 1.44, rel=1e-3)
+    drive, boost, first_peak, precharge = harvest.drive_after_first_event(time, transducer, test_out, 1.8, 1.2)
+    assert precharge == pytest.approx(0.2, rel=1e-3)
 
 
 def test_no_event_fails():

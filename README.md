@@ -97,11 +97,11 @@ Run: `signoff run signoff/leeharv.toml` on commit 572b7d3, verdict OPEN.
 
 ## Using it
 
-On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, the sky130A PDK under PDK_ROOT and the `signoff` command installed), two commands do all the set-up and the work:
+On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, the sky130A PDK under PDK_ROOT and the `signoff` command installed), two commands do all the set-up and the work. Check the project out under a path with no capital letters: ngspice lowercases its netlists, and the d_cosim model would not find the sequencer's Icarus image.
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 11 CPU minutes); while the row harvest_typical is open the bench stops on its 2 % peak check and says so |
+| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 15 CPU minutes) |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run signoff/leeharv.toml` whole, then it prints signoff/pending |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.

@@ -94,8 +94,22 @@ At the slow corner seed 5 opened DN 14 uA after the current reversed. One more c
 
 With a stray END added between events, the testbench waited for FIRE to fall, and on the planted FIRE-not-held fault it waited for ever until Icarus was stopped after 600 s. Every wait of the testbench is now bounded by a whole period and counts a failure when it runs out.
 
-## Whole-chip harvest at 1.2 V not yet repeatable (open)
+## Whole-chip harvest at 1.2 V not repeatable: latches set within one step
 
-After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fires and delivers at every peak, and after most events neither pin goes below -0.001 V on the delivering side. The precharge left on C_PZT still differs from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), and one event ran with the wrong polarity. Both are listed in signoff/pending.
+After the release and DONE were rebuilt, the chip at tt, 1.2 V peaks and 3.6 V fired and delivered at every peak, but the precharge left on C_PZT differed from event to event (0.11 V in the sizing run, 0.30 to 0.38 V in the measured run), one event ran with the wrong polarity, and the bench stopped on its 2 % peak check (peaks 1.3513 and 1.4230 V in the clean-clone CI run of 572b7d3). A rerun that changed only the vectors written took another path after the first event.
 
-Cause found so far, from a rerun of the measured deck of harvest_1v2 at tt with the internal nodes of lh_dcmp, lh_drv and the shifters written out: at a truncation tolerance of 1 ngspice crossed each delivery in steps of 150 to 200 ns, and in the single 14 to 20 ns step that followed, DN turned off, OFF, ARM and DONE of lh_dcmp all set, SN turned on and LX fell from VBAT to ground, with 1.0 to 1.3 mA still flowing in L_H. This happened in all four events of that run. ARM alone needs about 30 ns after OFF, and the node can fall only once the body diode has carried the rest of the current, so the step is the simulator's, not the circuit's (the case the tool notes describe: latches that change state within one step after a long one). The 1 mA left in L_H then rings into C_PZT through S1 and SN and adds about 0.15 to 0.2 V to the precharge. The same deck, run to the first event with a truncation tolerance of 0.2, opened DN at 0.70 mA, LX rode the body diode for 366 ns, DONE came 1 ns after LX fell back through VBAT, and the precharge 30 us after the event was 0.085 V at a 1.09 V peak. That run took 192 s of CPU against 119 s at a tolerance of 1 for the same 7.9 ms. Fix, not yet made: a truncation tolerance for the sizing and measured runs at which no latch of lh_dcmp changes state without its input, chosen by comparing the trip current and DONE timing of whole runs at 1, 0.5 and 0.2; whole runs at 0.5 and 0.2 were started but did not finish in this session.
+Cause, in three reruns of the measured deck of `signoff sim signoff/leeharv.toml harvest_1v2 --corner tt` with internal nodes of lh_dcmp, lh_drv and lh_seq written out:
+
+- At a truncation tolerance of 1 (run A, 5ea2fe9), ngspice crossed each delivery in steps of 150 to 200 ns, and in the single 14 to 20 ns step that followed, OFF, ARM and DONE of the LX comparator all set, SN closed and LX fell to ground with 1.0 to 1.3 mA still in L_H, in all four events. ARM alone needs about 30 ns after OFF. The current left behind rang into C_PZT and added about 0.15 to 0.2 V of precharge.
+- Run to its first event with KLU at the same tolerance (run K1, this bench's deck before the fix), OFF, ARM and DONE of the idle LX comparator set together in one 19 ns step after a 160 ns step, 5 ns before the one-shot fell, while OFF_LATE, the only set input of ARM, stayed at -0.05 V. DONE sent END, lh_seq toggled the polarity before any delivery, S1 was released instead of SN, and PZT was pulled to -0.49 V, leaving 0.82 V on C_PZT: the wrong-polarity event of the CI run.
+- At a tolerance of 0.2 (run V3, to 7.9 ms), DN opened at 0.70 mA, LX rode the body diode for 366 ns, DONE came as LX fell back through VBAT, and the precharge was 0.085 V at a 1.09 V peak.
+
+A latch node carries about 20 fF (a 3 by 3 um MIM capacitor and the gates), at most 70 fC at 3.6 V, and ngspice's truncation check lets each step err on a node's charge by the larger of reltol times that charge and the charge tolerance, 10 fC by default, a seventh of the swing. The step was then hardly limited by those nodes, and the Newton iteration of a long step could then land in the other state of the bistable nodes. This is the case of "Idle latches flipped within one long step" above, which a tolerance of 1 had only made rarer. Whole runs of harvest_1v2 at tt (run T05 and T02, at 555f662 with the bench's tolerance set to 0.5 and 0.2) gave peaks 1.3695 and 1.4611 V at 0.5, and clean events with precharges of 0.088 to 0.114 V at 0.2; at 0.5 with KLU the sizing event itself set DONE early and left 0.90 V.
+
+Fix: the sizing and measured decks run with `chgtol=1e-16` at a truncation tolerance of 1, and all three decks with the KLU solver, which takes about half the CPU of the default one for the same steps. With the same bench, runs with a tolerance of 0.2 and with `chgtol=1e-16` at 1 agreed to three or four digits (peaks 1.1988, 1.1984 and 1.2078 V against 1.1988, 1.1982 and 1.2076 V, net energy 24.27 against 24.29 nJ a cycle), which the default charge tolerance at 1 and a tolerance of 0.5 did not. The design still must not depend on the step: the latches of lh_dcmp are held cleared outside an event, but not yet while the low-side switch energizes the inductor, when the flip above happened; that stays in signoff/pending.
+
+The measured peaks also depended on the first event: it started from an empty C_PZT, so it left less precharge than later events, and the first measured peak came out 2.1 % low at a tolerance of 0.2. The sizing run now drives C_PZT to the named peak in the first half-cycle, and the measured run adds a boost to its drive for the first half-cycle only, so its first event is the sizing run's event and the next peak starts from the steady precharge.
+
+## d_cosim found no Icarus image under a path with capitals
+
+In copies of the project under /tmp/w/rA and similar, the trim run failed with 'TEST_OUT did not pulse once for code 0'. ngspice lowercases the netlist, so the d_cosim model looked for the image under /tmp/w/ra, printed "Unable to open input file", warned of mismatched port counts and ran the sequencer with no ports. The harvest bench now fails on both messages and names the log. The README asks for a checkout path without capitals.

@@ -24,16 +24,16 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit 572b7d3, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit fb8174c, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 |  | nJ |  |  |  | not measured |
-| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 |  | nJ |  |  |  | not measured |
-| net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 |  | % |  |  |  | not measured |
-| stretch goal at the typical corner, transistors | at least 75 |  | % |  |  |  | not measured (stretch) |
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 24.286 | nJ | tt vdd=3.6 | 24.286 | 24.286 | met on the schematic |
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 22.836 | nJ | fast vdd=3.6 | 22.836 | 24.328 | met on the schematic |
+| net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 | 79.145 | % | fast vdd=3.6 | 79.145 | 83.926 | met on the schematic |
+| stretch goal at the typical corner, transistors | at least 75 | 83.922 | % | tt vdd=3.6 | 83.922 | 83.922 | met on the schematic (stretch) |
 | net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 |  | nJ |  |  |  | not measured |
-| C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 |  | % |  |  |  | not measured |
+| C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 | 3.9863 | % | slow vdd=3.6 | 1.3193 | 3.9863 | met on the schematic |
 | C_PZT voltage left after energizing, share of its peak, 0.35 V peaks | at most 20 |  | % |  |  |  | not measured |
 | energizing start after each transducer peak, 0.35 V peaks | at most 0.5 |  | ms |  |  |  | not measured |
 | peaks with no energizing start within 0.5 ms, 0.35 V peaks | at most 0 |  |  |  |  |  | not measured |
@@ -51,8 +51,8 @@ Run: `signoff run signoff/leeharv.toml` on commit 572b7d3, verdict OPEN.
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| lowest PZT voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
-| lowest LX voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| lowest PZT voltage after the first event, 1.2 V peaks | at least -0.1 | -0.099536 | V | fast vdd=3.6 | -0.099536 | -0.0082258 | met on the schematic |
+| lowest LX voltage after the first event, 1.2 V peaks | at least -0.1 | -0.10144 | V | fast vdd=3.6 | -0.10144 | -0.0081484 | missed on the schematic |
 | lowest PZT voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
 | lowest LX voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
 | self-checking sequencer testbench in a behavioural harvester, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -36,7 +36,7 @@ The first whole-chip runs took over 6 CPU minutes. The trim run used a 50 ns max
 
 ## Idle latches flipped within one long step
 
-With the truncation tolerance raised to 7 (`xtrtol=7`, to halve the CPU time of the d_cosim runs), the off, arm and done latches of the LX comparator all set together in one 31 ns step after a 2 us step in the middle of energizing, with none of their set inputs active. DONE then ended the event before any delivery, and the harvest fell apart. The predictor of a long step had landed in the other state of the bistable nodes. Every whole-chip deck now runs with `trtol=1`, ngspice's own value for XSPICE runs, and the same event delivers as it should.
+With the truncation tolerance raised to 7 (`xtrtol=7`, to halve the CPU time of the d_cosim runs), the off, arm and done latches of the LX comparator all set together in one 31 ns step after a 2 us step in the middle of energizing, with none of their set inputs active. DONE then ended the event before any delivery, and the harvest fell apart. The predictor of a long step had landed in the other state of the bistable nodes. Every whole-chip deck now runs with `trtol=1`, ngspice's own value for XSPICE runs, and the same event delivers as it should. That made the flip rarer but did not remove it; the charge tolerance that did is in "Whole-chip harvest at 1.2 V not repeatable" below.
 
 ## "time reversal" from the Icarus shim
 
@@ -106,7 +106,7 @@ Cause, in three reruns of the measured deck of `signoff sim signoff/leeharv.toml
 
 A latch node carries about 20 fF (a 3 by 3 um MIM capacitor and the gates), at most 70 fC at 3.6 V, and ngspice's truncation check lets each step err on a node's charge by the larger of reltol times that charge and the charge tolerance, 10 fC by default, a seventh of the swing. The step was then hardly limited by those nodes, and the Newton iteration of a long step could then land in the other state of the bistable nodes. This is the case of "Idle latches flipped within one long step" above, which a tolerance of 1 had only made rarer. Whole runs of harvest_1v2 at tt (run T05 and T02, at 555f662 with the bench's tolerance set to 0.5 and 0.2) gave peaks 1.3695 and 1.4611 V at 0.5, and clean events with precharges of 0.088 to 0.114 V at 0.2; at 0.5 with KLU the sizing event itself set DONE early and left 0.90 V.
 
-Fix: the sizing and measured decks run with `chgtol=1e-16` at a truncation tolerance of 1, and all three decks with the KLU solver, which takes about half the CPU of the default one for the same steps. With the same bench, runs with a tolerance of 0.2 and with `chgtol=1e-16` at 1 agreed to three or four digits (peaks 1.1988, 1.1984 and 1.2078 V against 1.1988, 1.1982 and 1.2076 V, net energy 24.27 against 24.29 nJ a cycle), which the default charge tolerance at 1 and a tolerance of 0.5 did not. The design still must not depend on the step: the latches of lh_dcmp are held cleared outside an event, but not yet while the low-side switch energizes the inductor, when the flip above happened; that stays in signoff/pending.
+Fix: the sizing and measured decks run with `chgtol=1e-16` at a truncation tolerance of 1, and all three decks with the KLU solver, which takes about half the CPU of the default one for the same steps. Two runs of `signoff sim signoff/leeharv.toml harvest_1v2 --corner tt` on this bench, with its measured run still 23.2 ms long, one at a tolerance of 0.2 and one with `chgtol=1e-16` at 1, agreed to three or four digits (peaks 1.1988, 1.1984 and 1.2078 V against 1.1988, 1.1982 and 1.2076 V, net energy 24.27 against 24.29 nJ a cycle) for the same CPU (1244 and 1241 s), which the default charge tolerance at 1 and a tolerance of 0.5 did not. The charge tolerance was kept, because it tightens the step only where small nodes move. In the clean-clone CI run of fb8174c the 1.2 V harvest gave its figures at every corner (24.29, 24.33 and 22.84 nJ a cycle at tt, slow and fast), and the precharge 30 us after each event stayed within 0.006 V of the others at each corner. The design still must not depend on the step: the latches of lh_dcmp are held cleared outside an event, but not yet while the low-side switch energizes the inductor, when the flip above happened; that stays in signoff/pending.
 
 The measured peaks also depended on the first event: it started from an empty C_PZT, so it left less precharge than later events, and the first measured peak came out 2.1 % low at a tolerance of 0.2. The sizing run now drives C_PZT to the named peak in the first half-cycle, and the measured run adds a boost to its drive for the first half-cycle only, so its first event is the sizing run's event and the next peak starts from the steady precharge.
 

@@ -34,6 +34,15 @@ The first harvest deck trimmed, sized the drive and ran the chip in one ngspice 
 
 The first whole-chip runs took over 6 CPU minutes. The trim run used a 50 ns maximum step and the full kit cell library was parsed in every run. The trim now uses 0.5 us, and only the kit cells in use are copied into each deck. The runs are still over the 4-minute target (see the pending list), mostly because of the short steps that the next entry needs.
 
+Later attempts, each measured on harvest_1v2 at tt:
+
+| Change | CPU of the run | Run |
+|---|---|---|
+| trim step and kit cells as above, default solver, `trtol=1` | 10.8 min, and no figures | `signoff sim` on the commit that rebuilt the release |
+| KLU solver (same steps, about half the time a step) and a measured run of 20.2 ms instead of 23.2 ms, with the 0.1 fC charge tolerance that the figures need | 15.8 min, with figures | clean-clone CI run of fb8174c |
+
+The charge tolerance costs more than the solver saves. A step of the whole chip still takes about 15 ms, and the supply ramp, the 2.4 ms reset hold and the reset release take about 5,000 steps in each of the sizing and measured runs before the first peak. Shortening those phases, and sizing the drive from a shorter run, are what is left.
+
 ## Idle latches flipped within one long step
 
 With the truncation tolerance raised to 7 (`xtrtol=7`, to halve the CPU time of the d_cosim runs), the off, arm and done latches of the LX comparator all set together in one 31 ns step after a 2 us step in the middle of energizing, with none of their set inputs active. DONE then ended the event before any delivery, and the harvest fell apart. The predictor of a long step had landed in the other state of the bistable nodes. Every whole-chip deck now runs with `trtol=1`, ngspice's own value for XSPICE runs, and the same event delivers as it should. That made the flip rarer but did not remove it; the charge tolerance that did is in "Whole-chip harvest at 1.2 V not repeatable" below.

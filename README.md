@@ -24,7 +24,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit fb8174c, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit 4741962, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (about 15 CPU minutes) |
+| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (10 to 16 CPU minutes) |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run signoff/leeharv.toml` whole, then it prints signoff/pending |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.

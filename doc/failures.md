@@ -39,9 +39,9 @@ Later attempts, each measured on harvest_1v2 at tt:
 | Change | CPU of the run | Run |
 |---|---|---|
 | trim step and kit cells as above, default solver, `trtol=1` | 10.8 min, and no figures | `signoff sim` on the commit that rebuilt the release |
-| KLU solver (same steps, about half the time a step) and a measured run of 20.2 ms instead of 23.2 ms, with the 0.1 fC charge tolerance that the figures need | 15.8 min, with figures | clean-clone CI run of fb8174c |
+| KLU solver (same steps, about half the time a step) and a measured run of 20.2 ms instead of 23.2 ms, with the 0.1 fC charge tolerance that the figures need | 9.5 min with figures, and 15.8 min on a busier host | clean-clone CI runs of 4741962 and fb8174c |
 
-The charge tolerance costs more than the solver saves. A step of the whole chip still takes about 15 ms, and the supply ramp, the 2.4 ms reset hold and the reset release take about 5,000 steps in each of the sizing and measured runs before the first peak. Shortening those phases, and sizing the drive from a shorter run, are what is left.
+The charge tolerance costs about what the solver saves. A step of the whole chip still takes about 15 ms, and the supply ramp, the 2.4 ms reset hold and the reset release take about 5,000 steps in each of the sizing and measured runs before the first peak. Shortening those phases, and sizing the drive from a shorter run, are what is left.
 
 ## Idle latches flipped within one long step
 

@@ -60,8 +60,13 @@ XMIND fold_d in_d tail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=18 L=20 ad=5.22 as=5.
 XMINO fold_o in_o tail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=18 L=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * load
-* The threshold is n Ut ln(units on fold_o / 19): 22 units (6 mV) while disarmed, and 20 units
-* (2 mV) while ARMED or RESTART is high.
+* The threshold is n Ut ln(units on fold_o / units on fold_d): 22.5 / 19 (6.5 mV) while ARMED is
+* low, restart included, and 20.5 / 19 (2.7 mV) while it is high, so PK is high at equal inputs
+* in both, and in restart too, where the inputs are crossed and the clamp below shifts the
+* balance. Crossed, that threshold makes the decision late, about 0.4 ms after the copy crosses
+* the pin, which itself happens tau after the peak. Once the sensed pin has risen, five more diode
+* units make it 22.5 / 24 (2 mV early), as in a normal fire. In the wrong half the pin never
+* rises, so there the decision waits for the pin to fall 6.5 mV below its copy.
 XND1 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND3 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,8 +111,9 @@ XNY fold_o fold_o VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 
 * threshold step
 XNS1 extra fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS2 extra fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNSA fold_o armed_b extra_r VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSR extra_r restart_b extra VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSA fold_o armed_b extra VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half unit, two devices in series, for 0.7 mV more armed threshold than 20 / 19
+XNH1 fold_o fold_d half VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy on ARMED takes back the charge that NSA puts on fold_o as it opens
 XNSD fold_o ARMED fold_o VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -134,12 +140,55 @@ XP3L2 stage3 IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58
 * MOS capacitor from stage3 back to fold_o, so the decision completes once stage 3 moves
 XNFB fold_o stage3 fold_o VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output, long first inverter to limit crowbar current on the nA ramp of stage3
-XPBUF pk_b stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNBUF pk_b stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIPK1P pk_c pk_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIPK1N pk_c pk_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* hysteresis, about 17 nA more pull-up on stage3 once pk_b has fallen
+* stage3 then leaves the first inverter's input range at tens of nA instead of 1.7 nA.
+XPHS hys_s pk_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPHL stage3 IBP hys_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output
+* The first pull-up runs through a copy of IBP of about 0.2 uA, so the nA ramp of stage3 crosses
+* this inverter without crossbar current. The limiter sits at pk_b, because on the other side of
+* the switch its stored charge would kick pk_b back.
+XPBUF pk_sw stage3 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPLIM pk_b IBP pk_sw VBAT sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNBUF pk_b stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long second inverter, few uA while pk_b crosses
+XIPK1P pk_c pk_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPK1N pk_c pk_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIPK2P PK pk_c VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIPK2N PK pk_c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* second device of the half unit
+XNH2 half fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* restart step, five diode units on fold_d while risen is high
+XNR1 fold_d1 fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR2 fold_d2 fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR3 fold_d3 fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR4 fold_d4 fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR5 fold_d5 fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRS1 fold_d risen fold_d1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRS2 fold_d risen fold_d2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRS3 fold_d risen fold_d3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRS4 fold_d risen fold_d4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRS5 fold_d risen fold_d5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pin level in restart, nA only while RESTART is high
+* risen goes high once the sensed pin is about n Ut ln 8 (75 mV) above VSS. It is held at VSS
+* outside restart, so the restart step never acts in normal operation.
+XPLT ltail_s IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLS ltail restart_b ltail_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLA1 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA2 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA3 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA4 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA5 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA6 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA7 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLA8 lref sense ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLB risen VSS ltail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLA lref lref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLB risen lref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLZ risen restart_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lh_peak

@@ -1,10 +1,10 @@
 shifters delay, static current and missing 1.8 V rail
-.param aon_on=1
+.param aon_on=1 vbat_set={vdd}
 
 * battery, shifter rail and cell rail
-Vsup vsrc 0 pwl(0 0 2u {vdd})
+Vsup vsrc 0 pwl(0 0 2u {vbat_set})
 Rsup vsrc vbat 10
-Vload lsrc 0 pwl(0 0 2u {vdd})
+Vload lsrc 0 pwl(0 0 2u {vbat_set})
 Rload lsrc vload 10
 Vaon asrc 0 pwl(0 0 2u {vdd_aon*aon_on} 100u {vdd_aon*aon_on} 110u 0)
 Raon asrc vaon 10
@@ -52,6 +52,7 @@ meas tran vaon_v find v(aonr) at=40u
 let hb = vbat_v/2
 let ha = vaon_v/2
 set hbs = "$&hb"
+set vbs = "$&vbat_v"
 
 * delays
 meas tran t_in_r when v(in)=$&ha rise=1
@@ -85,6 +86,39 @@ echo "dn_rise_ns = $&dn_rise_ns"
 echo "dn_fall_ns = $&dn_fall_ns"
 echo "static_low_na = $&static_low_na"
 echo "static_high_na = $&static_high_na"
+
+* battery energy and peak current of each edge at 2.7 and 4.5 V, the charge within 2 us of the
+* edge less the static current
+setplot const
+let energies = vector(4)
+let peaks = vector(4)
+let k = 0
+foreach vb 2.7 4.5
+  alterparam vbat_set=$vb
+  reset
+  tran 10p 60u 0 1n
+  meas tran i_static avg i(vsup) from=10u to=19u
+  meas tran q_rise integ i(vsup) from=19.5u to=21.5u
+  meas tran q_fall integ i(vsup) from=39.5u to=41.5u
+  meas tran i_rise min i(vsup) from=19.5u to=21.5u
+  meas tran i_fall min i(vsup) from=39.5u to=41.5u
+  let energies[k] = -(q_rise - i_static*2u)*$vb*1e12
+  let energies[k + 1] = -(q_fall - i_static*2u)*$vb*1e12
+  let peaks[k] = -i_rise*1e6
+  let peaks[k + 1] = -i_fall*1e6
+  let k = k + 2
+end
+let energy_rise_2v7_pj = energies[0]
+let energy_fall_2v7_pj = energies[1]
+let energy_rise_4v5_pj = energies[2]
+let energy_fall_4v5_pj = energies[3]
+let peak_4v5_ua = max(peaks[2], peaks[3])
+echo "energy_rise_2v7_pj = $&energy_rise_2v7_pj"
+echo "energy_fall_2v7_pj = $&energy_fall_2v7_pj"
+echo "energy_rise_4v5_pj = $&energy_rise_4v5_pj"
+echo "energy_fall_4v5_pj = $&energy_fall_4v5_pj"
+echo "peak_4v5_ua = $&peak_4v5_ua"
+alterparam vbat_set=$vbs
 
 * rail lost while the input was high
 reset

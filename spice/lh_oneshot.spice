@@ -105,10 +105,12 @@ XMPD3 DY CM VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.
 XMCDY D CC DY VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRD D ARM VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second threshold near two Vgs plus body effect, WIN at about 2.6 times the OS width
+* second threshold, one Vgs plus three native diodes, WIN at about twice the OS width
 XMT2 EC RAMP F VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMK2 E B EC VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 F F VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 F F F2 VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 F2 F2 F3 VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 F3 F3 VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPE0 EY CM VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPE1 EY CM VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPE2 EY CM VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -34,8 +34,10 @@ check: tests signoff
 tests: setup rtl
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each run whole; the locked limits are included, not run
 signoff: setup rtl
-	signoff run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config; done
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
 

@@ -3,7 +3,7 @@ PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG = signoff/leeharv.toml
 
-.PHONY: all setup rtl harvest check tests signoff clean
+.PHONY: all setup rtl harvest check tests signoff clean crossings
 
 all: rtl
 
@@ -40,6 +40,12 @@ signoff: setup rtl
 		echo "signoff run $$config"; signoff run $$config; done
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
+
+# the crossings of the specification's ranges, run once outside CI
+CROSSINGS_OUT ?= build/crossings
+crossings: setup rtl
+	@mkdir -p $(CROSSINGS_OUT)
+	crossings/run.sh $(CROSSINGS_OUT)
 
 clean:
 	rm -rf build

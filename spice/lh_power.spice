@@ -2,9 +2,9 @@
 .subckt lh_power PZT LX VBATP VSS G_S1 G_SN G_DN G_DI
 
 * low-side switches
-* 18 fingers of 50 um, 2.7 ohm at ss, 2.7 V, 0 C
-XS1 PZT G_S1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=900 L=0.5 nf=18 ad=261 as=261 pd=920.88 ps=920.88
-XSN LX G_SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=900 L=0.5 nf=18 ad=261 as=261 pd=920.88 ps=920.88
+* 19 fingers of 50 um, 2.5 ohm at ss, 2.7 V, 0 C; 18 fingers gave 3.03 ohm at ff, 70 C, 2.7 V
+XS1 PZT G_S1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=950 L=0.5 nf=19 ad=275.5 as=275.5 pd=972.04 ps=972.04
+XSN LX G_SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=950 L=0.5 nf=19 ad=275.5 as=275.5 pd=972.04 ps=972.04
 
 * diode switches, source and well on VBATP
 * 9 fingers of 50 um, 19 ohm at ss, 2.7 V, 0 C and 13 ohm at ff, 4.5 V

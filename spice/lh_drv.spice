@@ -40,15 +40,17 @@ XMRELNpb keep_sn gs1_high VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.
 XMRELNna keep_sn pzt_end reln_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRELNnb reln_x gs1_high VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switch wanted: held, OS, own diode done, or WIN in the other half
+* switch wanted: held, restart hold, OS, own diode done, or WIN in the other half
 XMWANT1n1 want_s1_n S1_HOLD want1_a VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWANT1n2 want1_a keep_s1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWANT1n3 want_s1_n WIN want1_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWANT1n4 want1_b SN_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWANT1n5 want_s1_n OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWANT1n6 want_s1_n DONE_I VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWANT1p1 want1_c S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMWANT1p2 want1_c keep_s1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANT1n7 want_s1_n restart_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWANT1p0 want1_h restart_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANT1p1 want1_c S1_HOLD want1_h VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANT1p2 want1_c keep_s1 want1_h VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANT1p3 want1_d WIN want1_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANT1p4 want1_d SN_HOLD want1_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANT1p5 want1_e OS want1_d VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -59,8 +61,10 @@ XMWANTNn3 want_sn_n WIN wantn_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.
 XMWANTNn4 wantn_b S1_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWANTNn5 want_sn_n OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWANTNn6 want_sn_n DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWANTNp1 wantn_c SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMWANTNp2 wantn_c keep_sn VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANTNn7 want_sn_n restart_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWANTNp0 wantn_h restart_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANTNp1 wantn_c SN_HOLD wantn_h VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMWANTNp2 wantn_c keep_sn wantn_h VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANTNp3 wantn_d WIN wantn_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANTNp4 wantn_d S1_HOLD wantn_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMWANTNp5 wantn_e OS wantn_d VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -101,14 +105,22 @@ XMS1pp g_s1_slow g_s1_fast g_s1_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0
 XMS1na g_s1_slow s1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1nb g_s1_slow g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold-low timer, about 100 us from one bias unit into 50 fF
-* The strong pull-down waits for it, so every fall of the HOLD takes the slow path above.
-XMT1i g_s1_ti IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1s g_s1_late S1_HOLD g_s1_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1n g_s1_late S1_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The strong pull-down waits for it, so every fall of the HOLD, and the end of a restart
+* hold, takes the slow path above.
+XMT1Hpa s1_timer_x S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1Hpb s1_timer_go restart_late s1_timer_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1Hna s1_timer_go S1_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT1Hnb s1_timer_go restart_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT1Hip s1_timer_hold s1_timer_go VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1Hin s1_timer_hold s1_timer_go VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switches on the battery side, so no node charged to VBAT meets the timer node at its start
+XMT1s g_s1_ti s1_timer_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1i g_s1_late IBP g_s1_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1n g_s1_late s1_timer_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1c g_s1_late VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * snaps the node to the battery once the inverter has turned
-XMT1f g_s1_snap g_s1_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1g g_s1_late S1_HOLD g_s1_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1g g_s1_snap s1_timer_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1f g_s1_late g_s1_late_n g_s1_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1ap g_s1_late_n g_s1_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1an g_s1_late_n g_s1_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1bp g_s1_fast g_s1_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -139,14 +151,22 @@ XMSNpp g_sn_slow g_sn_fast g_sn_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0
 XMSNna g_sn_slow sn_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSNnb g_sn_slow g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold-low timer, about 100 us from one bias unit into 50 fF
-* The strong pull-down waits for it, so every fall of the HOLD takes the slow path above.
-XMTNi g_sn_ti IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNs g_sn_late SN_HOLD g_sn_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTNn g_sn_late SN_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The strong pull-down waits for it, so every fall of the HOLD, and the end of a restart
+* hold, takes the slow path above.
+XMTNHpa sn_timer_x SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNHpb sn_timer_go restart_late sn_timer_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNHna sn_timer_go SN_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTNHnb sn_timer_go restart_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTNHip sn_timer_hold sn_timer_go VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNHin sn_timer_hold sn_timer_go VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switches on the battery side, so no node charged to VBAT meets the timer node at its start
+XMTNs g_sn_ti sn_timer_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNi g_sn_late IBP g_sn_ti VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTNn g_sn_late sn_timer_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTNc g_sn_late VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * snaps the node to the battery once the inverter has turned
-XMTNf g_sn_snap g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTNg g_sn_late SN_HOLD g_sn_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNg g_sn_snap sn_timer_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNf g_sn_late g_sn_late_n g_sn_snap VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTNap g_sn_late_n g_sn_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTNan g_sn_late_n g_sn_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTNbp g_sn_fast g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -160,8 +180,88 @@ XMLm ramp_ref IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.1
 XMLd ramp_ref ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLc ramp_ref VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* END = DONE_N | DONE_I | WIN
-XMENDPA end_x1 DONE_N VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* restart hold
+* Both switches stay on for 2 to 4 ms after the HOLDs, both high in reset, test or loss of
+* bias, part again. A unit of IBP charges the ramp until it is within a PMOS threshold of the
+* battery. The swing grows with VBAT and falls with the PMOS threshold, which offsets the
+* spread of IBP over the corners. Nothing here draws current outside the hold.
+XMHBpa held_n S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHBpb held_n SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHBna held_n S1_HOLD held_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHBnb held_x SN_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both HOLDs must stay high for a few hundred ns, so the overlap of a POL change does not count
+XMHFpa held_slow held_n held_f VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHFpb held_f held_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHFn held_slow held_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHFc held_slow VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XMHGp hold_clear_n held_slow VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHGn hold_clear_n held_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHCp hold_clear hold_clear_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHCn hold_clear hold_clear_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* end-of-hold latch, cleared while both HOLDs are high
+XMHLpa hold_l_x hold_clear VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHLpb hold_done hold_done_n hold_l_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHLna hold_done hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHLnb hold_done hold_done_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHMpa hold_m_x hold_set VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHMpb hold_done_n hold_done hold_m_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHMna hold_done_n hold_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHMnb hold_done_n hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHOp restart_hold hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHOn restart_hold hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The release timers start 0.3 to 1.5 us after the hold ends, once the switch is already in
+* its slow release, so their start does not fall in the same instant as the latch and gates.
+XMHOdp restart_slow hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHOdn restart_slow hold_done restart_slow_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHOdm restart_slow_x hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHOdc restart_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMHOep restart_late_n restart_slow VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHOen restart_late_n restart_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHOfp restart_late restart_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHOfn restart_late restart_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ramp runs while neither cleared nor done
+XMHRpa hold_r_x hold_clear VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHRpb hold_run hold_done hold_r_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHRna hold_run hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHRnb hold_run hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHSp hold_stop hold_run VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHSn hold_stop hold_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp, one bias unit into 0.9 pF
+* It is reset only by the clear, so the sensing PMOS stays off once the hold has ended.
+XMHAm hold_a_m IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHAs hold_ramp hold_stop hold_a_m VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHAc hold_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XMHAz hold_ramp hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sensing PMOS against one bias unit
+XMHQm hold_r_m IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHQs hold_ref hold_stop hold_r_m VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHQd hold_ref hold_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHQz hold_ref hold_stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHDs hold_d_x hold_stop VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHDp hold_sense hold_ramp hold_d_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHDn hold_sense hold_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The trip holds the sense node low until the next clear, whose PMOS overrides it.
+XMHDr hold_sense hold_clear_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHTp hold_trip hold_sense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHTn hold_trip hold_sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHTf hold_sense hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* two plain inverters give the latch a clean edge
+XMHUp hold_set_n hold_trip VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHUn hold_set_n hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHVp hold_set hold_set_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHVn hold_set hold_set_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* END = DONE_N | DONE_I | WIN | restart_hold
+* END stays high through reset and the restart hold, so lh_seq keeps FIRE and ARMED cleared and
+* no event can fire while both switches are held. It rose with FIRE clear, so POL and RESTART
+* do not move.
+XMENDPD end_x0 restart_hold VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMENDND end_n restart_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENDPA end_x1 DONE_N end_x0 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENDPB end_x2 DONE_I end_x1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENDPC end_n WIN end_x2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENDNA end_n DONE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * harvest fixture: transducer, inductor, battery, 1.8 V rail and pins of leeharv
-* The deck sets vbat_run, vaon_run, idrive, iboost and tshift, and drives RESET_N,
+* The deck sets vbat_run, vaon_run, idrive and tshift, and drives RESET_N,
 * TEST_FIRE and TRIM0 to TRIM3.
 
 * battery: VBATP and VBAT are joined at the cell, so two leads of one battery
@@ -13,11 +13,6 @@ Raon rail VDD 10
 * transducer and inductor, off chip
 Cpzt PZT xdcr 20n
 Ipzt PZT xdcr sin(0 {idrive} 100 {tshift})
-* iboost adds to the drive for its first half-cycle only: the second copy starts half a
-* period later in the opposite phase and cancels it. The first peak then starts from an
-* empty C_PZT and still reaches the named amplitude, as the later ones do from a precharge.
-Iboost PZT xdcr sin(0 {iboost} 100 {tshift})
-Iboost_end PZT xdcr sin(0 {iboost} 100 {tshift+5m})
 Lharv xdcr lx_esr 2m
 Resr lx_esr LX 5
 Cpad_pzt PZT 0 2p

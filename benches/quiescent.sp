@@ -1,5 +1,5 @@
 quiescent current between events, sequencer as its mapped kit-cell netlist
-.param vbat_run={vdd} vaon_run={vdd_aon} idrive=0 iboost=0 tshift=2.5m
+.param vbat_run={vdd} vaon_run={vdd_aon} idrive=0 tshift=2.5m
 .option trtol=1
 .include $ROOT/benches/harvest_fixture.sp
 .include $ROOT/spice/leeharv.spice

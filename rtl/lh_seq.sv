@@ -1,9 +1,11 @@
 // Phase sequencer of leeharv. It has no clock: each flop is clocked by the
-// event that moves it (PK edges, END), so it spends only leakage between peaks.
+// event that moves it (PK edges, the fall of FIRE), so it spends only leakage
+// between peaks.
 // It arms when PK falls (the sensed pin rises past its delayed copy), fires the
-// one-shot when PK rises again while armed, and toggles the polarity on the END
-// of that fire. After reset, test or loss of bias it restarts with RESTART set,
-// fires on the first fall of the crossed PK and clears RESTART on the first END.
+// one-shot when PK rises again while armed, and toggles the polarity when the
+// END of that fire clears FIRE. After reset, test or loss of bias it restarts
+// with RESTART set, fires on the first fall of the crossed PK and clears RESTART
+// on the first END.
 `timescale 1ns/1ps
 
 module lh_seq (
@@ -31,16 +33,17 @@ module lh_seq (
     assign run_n  = reset_n & bias_ok & ~test_fire;
     assign idle_n = run_n & ~end_event;
 
-    // Polarity and the restart flag move only on an END that ends a fire. The
-    // same END clears FIRE through idle_n, but only after these flops have
-    // sampled it, so a stray END between events changes nothing.
-    always_ff @(posedge end_event or negedge run_n)
-        if (!run_n)      polarity <= 1'b0;
-        else if (fire_q) polarity <= ~polarity;
+    // Polarity and the restart flag move when FIRE falls, which only an END or a
+    // restart can make it do, so a stray END between events changes nothing. They
+    // are not clocked by END itself: END also clears FIRE, and in the mapped cells
+    // that clear could reach their data input before the clock edge did.
+    always_ff @(negedge fire_q or negedge run_n)
+        if (!run_n) polarity <= 1'b0;
+        else        polarity <= ~polarity;
 
-    always_ff @(posedge end_event or negedge run_n)
-        if (!run_n)      restart_q <= 1'b1;
-        else if (fire_q) restart_q <= 1'b0;
+    always_ff @(negedge fire_q or negedge run_n)
+        if (!run_n) restart_q <= 1'b1;
+        else        restart_q <= 1'b0;
 
     // armed on the fall of PK, never during an event
     always_ff @(negedge pk or negedge idle_n)

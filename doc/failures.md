@@ -75,13 +75,17 @@ A reference leg switched on at FIRE took hundreds of us to charge the sinks' gat
 
 In the whole chip at 1.2 V peaks and the typical corner, LX fell from VBAT to -0.55 V before SN clamped it, because DONE came about 90 ns after the node passed VBAT, and the 0.17 mA then trapped in L_H was more than the release could damp. The detector node of the small M1 copy was discharged by a 0.25 uA sink. A second sink of about 2 uA now joins once ARM has seen the node high, and DONE comes 2 to 10 ns after the node passes VBAT at tt and slow (dcmp bench, done_delay_ns). Joining it at the off decision instead raised the detection threshold so far that at the fast corner and 0.35 V peaks ARM never saw the node high and no DONE came.
 
-## A flip-flop of the sequencer changed state within one step (open)
+## Flops of the mapped sequencer flipped within one step
 
-In a 0.35 V run at the typical corner and 2.7 V, RESTART (a sky130_fd_sc_hd__dfstp_1 of the mapped sequencer) went from 1 to 0 within one 41 ns step that followed a 20 us step, with its clock and set inputs quiet, both with gear and with trapezoidal integration. The run then missed the first peak. It looks like the Newton iteration of a long step landing in the other state of the latch; a shorter maximum step was not tried to the end. Listed in signoff/pending.
+In a 0.35 V run at the typical corner and 2.7 V of commit eaa7d05, RESTART (a sky130_fd_sc_hd__dfstp_1 of the mapped sequencer) went from 1 to 0 within one 41 ns step that followed a 20 us step, with its clock and set inputs quiet, and the first peak was missed. The design review traced the same fault in the runs of ecf3ce5 (finding R21). At tt, 0.35 V peaks and 2.7 V, RESTART fell from 1.8 V to 0 and POL rose within one 102 ns step that followed a 50 us step, 0.39 ms after the first peak. END, DONE, WIN and the clock nodes of both flops stayed quiet, and only the slave latches moved. The chip then acted as after an END, grounded LX with 0.34 V still on C_PZT and never fired. At 4.5 V the same flip came at 7.879 ms and FIRE lasted about 1 ns, which was the 0.1 us one-shot runt of the CI run. A 2 us maximum step (POL alone still flipped), itl4 = 100 and 20 fF on the flops' storage nodes did not cure it. The same deck with lh_seq through d_cosim gave a clean event (OS 9.80 us, DONE_N, POL toggled, pins above -0.03 V).
 
-## res_xhigh_po nodes and the slow corner (open)
+Fix: both harvest benches run lh_seq through d_cosim. harvest_0v35 records the sequencer's inputs at the bridges over the whole run and plays them, edge by edge with the rise and fall times that they had in the chip, into the mapped kit-cell netlist alone, loaded by its next stages, at the corner. The netlist's own rail energy over the measured period replaces that of the bridge cells in the net energy, and the bench fails when an output edge of the replay differs from d_cosim's by more than 0.2 us or in number. On the recorded inputs of a 0.35 V run at tt and 2.7 V, the replay with a 50 us maximum step matched every output edge of d_cosim and drew 5.3 pJ a period from the 1.8 V rail, against 1.5 pJ for the bridge cells. The quiescent bench keeps the mapped netlist in the whole chip, where nothing clocks its flops.
 
-Two trim runs at the slow corner stopped with "Timestep too small" on a node inside the res_xhigh_po copy of lh_peak, after a singular-matrix warning on the degeneration of lh_bias, and several mismatch samples at slow stopped with a model expression out of range. Both are simulator failures, not circuit ones, but they void the run; they are listed in signoff/pending.
+## res_xhigh_po and the first attempt at the operating point
+
+The trim runs of slow seeds 5, 7 and 8 stopped on "Error: 3e164, 2 out of range for ^" in the body resistor of res_xhigh_po (xbias.xr4, xpeak.xr7, xpeak.xr8), and two trim runs at the slow corner stopped with "Timestep too small" after a singular-matrix warning on the degeneration of lh_bias. The design review found the cause (finding R22). ngspice first tries plain Newton at the operating point, and the resistor's body factor 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) turns negative beyond about 2.2 kV on a segment, so an iterate runs away. Gmin stepping then finds the right point and the run ends with good vectors, but every run of the chip fails that first attempt, with this error or a singular-matrix warning on the RC copy or lh_bias's degeneration, and the bench rightly voids a run on an error line. Which seed stopped followed the mismatch draw.
+
+Fix: every whole-chip deck sets `noopiter`, so the operating point goes straight to gmin stepping. The review's trims of seeds 5, 7 and 8 then ran clean with the same widths as the run without mismatch. Every bench now also fails when an operating point falls back to a transient one (the harvest benches read their logs, and every plain deck has a check after its run), because that leaves latches wherever the supply ramp put them.
 
 ## ON could rise outside an event with HIT held in reset
 

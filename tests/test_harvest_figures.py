@@ -99,3 +99,38 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     short.write_text("time v(pzt)\n" + "".join(f"{i} 0\n" for i in range(20)))
     with pytest.raises(harvest.RunError):
         harvest.load_vectors(short)
+
+
+def test_first_peak_counts_and_restart_delay():
+    # the first event, 0.3 ms after the first peak, is the worst start and the restart delay
+    result = harvest.figures(synthetic(starts=(7.8e-3, 12.6e-3, 17.4e-3, 22.5e-3)), SETUP)
+    assert result["restart_delay_ms"] == pytest.approx(0.3, abs=0.002)
+    assert result["start_delay_ms"] == pytest.approx(0.3, abs=0.002)
+    missed = harvest.figures(synthetic(starts=(8.2e-3, 12.6e-3, 17.4e-3, 22.5e-3)), SETUP)
+    assert missed["missed"] == 1
+
+
+def test_battery_energy_in_and_between_events():
+    vectors = synthetic()
+    time = vectors["time"]
+    # 1 uA from VBAT during the event of the second peak only, 10 us plus the window around it
+    inside = (time >= 12.6e-3) & (time <= 12.61e-3)
+    vectors["i(vbat)"] = numpy.where(inside, -1e-6, 0.0)
+    result = harvest.figures(vectors, SETUP)
+    assert result["event1_vbat_nj"] == pytest.approx(3.6 * 1e-6 * 10e-6 * 1e9, rel=0.02)
+    assert result["event0_vbat_nj"] == pytest.approx(0, abs=1e-9)
+    assert result["between_vbat_nj"] == pytest.approx(0, abs=1e-6)
+    # the same current between events counts there and not in an event
+    outside = (time >= 14e-3) & (time <= 14.1e-3)
+    vectors["i(vbat)"] = numpy.where(outside, -1e-6, 0.0)
+    result = harvest.figures(vectors, SETUP)
+    assert result["between_vbat_nj"] == pytest.approx(3.6 * 1e-6 * 100e-6 * 1e9, rel=0.03)
+    assert result["event1_vbat_nj"] == pytest.approx(0, abs=1e-9)
+
+
+def test_phase_steps_add_up():
+    vectors = synthetic()
+    steps = harvest.phase_steps(vectors, SETUP)
+    assert sum(steps.values()) == len(vectors["time"])
+    assert steps["steps_before_drive"] == int(numpy.sum(vectors["time"] < SETUP["tshift"]))
+    assert steps["steps_energize"] > 0 and steps["steps_release"] > 0

@@ -1,6 +1,6 @@
 lh_dcmp event bench, one delivery on each pin
 
-.param vpk=0.35 pol=0 tr=10n rg=5k
+.param vpk=0.35 pol=0 tr=10n rg=5k lval=2m smooth=0 plat=0
 .param t1=10u t2={t1+9.93u} t3={t2+3u} t4={t3+0.5u}
 
 * battery, ramped, VBATP through 0.5 ohm and VBAT through 10 ohm, with meters on the cell pins
@@ -15,7 +15,7 @@ Vmpi vbatp vbatp_i 0
 
 * transducer capacitor at its peak, inductor with its 5 ohm, pads
 Cpzt n1 pzt 20n ic={vpk*(1-2*pol)}
-Lh n1 n2 2m
+Lh n1 n2 {lval}
 Rl n2 lx 5
 Cpadpz pzt 0 2p
 Cpadlx lx 0 2p
@@ -24,7 +24,12 @@ Vmni pzt pzt_c 0
 
 * gate and HOLD patterns for the delivering pin (a) and the held pin (b)
 * As in lh_drv, the delivering pin is grounded again once its DONE rises.
-Va ga 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0 {t3} 0 {t3+tr} {vdd})
+* The loose runs take tanh edges, which set no breakpoint, so the step control alone must find
+* them, as in the whole chip. The PWL's breakpoints then lie past the end of the run.
+Va ga_p 0 pwl(0 0 {t1+smooth*1m} 0 {t1+tr+smooth*1m} {vdd} {t2+smooth*1m} {vdd} {t2+tr+smooth*1m} 0
++ {t3+smooth*1m} 0 {t3+tr+smooth*1m} {vdd})
+Bga ga 0 V = (1 - {smooth}) * v(ga_p) + {smooth} * {vdd} * ((0.5 + 0.5*tanh((time - {t1})/3n))
++ * (0.5 - 0.5*tanh((time - {t2})/3n)) + 0.5 + 0.5*tanh((time - {t3})/3n))
 Vb gb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
 Vha ha 0 pwl(0 {vdd} 3u {vdd} {3u+tr} 0 {t4} 0 {t4+tr} {vdd})
 Vhb hb 0 pwl(0 {vdd} {t3+40n} {vdd} {t3+40n+tr} 0)
@@ -42,6 +47,15 @@ Rs1 gs1_s g_s1 {rg}
 Cldn g_sn 0 0.2p
 Cldi g_s1 0 0.2p
 
+* body-diode plateau on LX, in the plateau runs only
+* A current into LX falls at 2.25 mA/us through the trip. Once G_D is high, a source with 10 ohm
+* holds LX 0.75 V above VBATP until 1.6 us after the end of energizing, so for at least 1 us
+* after the off decision, and then brings it down at 1 mV/ns until DONE rises.
+Iplat 0 lx pwl(0 0 {t2+20n} 0 {t2+40n} {1.2m*plat} {t2+40n+1.2m/2.25e3} 0)
+Vtgt tgt 0 pwl(0 0.75 {t2+1.6u} 0.75 {t2+2.6u} -0.25)
+Bplat 0 lx I = {plat} * (time > {t2} ? 1 : 0) * (time < {t2+2.6u} ? 1 : 0) * (v(g_dn) > v(vbat_s)/2 ? 1 : 0)
++ * (v(done_n) < v(vbat_s)/2 ? 1 : 0) * (v(vbatp) + v(tgt) - v(lx)) / 10
+
 X1 pzt lx vbatp 0 g_s1 g_sn g_dn g_di lh_power
 XDN lx_c vbatp_n vbat_n 0 g_dn g_sn hold_n fire done_n on_n lh_dcmp
 XDI pzt_c vbatp_i vbat_i 0 g_di g_s1 hold_i fire done_i on_i lh_dcmp
@@ -53,9 +67,9 @@ Coi on_i 0 20f
 
 .control
 set num_threads=1
-save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(done_n) v(done_i) v(on_n) v(on_i)
-+ v(xdn.clr) v(xdi.clr)
-+ i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni)
+save v(lx) v(pzt) v(vbatp) v(vbat_s) v(g_dn) v(g_di) v(g_sn) v(g_s1) v(done_n) v(done_i) v(on_n) v(on_i)
++ v(xdn.clr) v(xdi.clr) v(xdn.hit) v(xdn.off) v(xdn.arm) v(xdn.ended) v(xdi.hit) v(xdi.off) v(xdi.arm)
++ v(xdi.ended) i(vmp) i(vmbn) i(vmbi) i(vmpn) i(vmpi) i(vmnn) i(vmni)
 
 * idle current of both comparators, 1 ms after the supply ramp, nodes at rest
 alterparam vpk=0
@@ -69,9 +83,12 @@ let idle_na = tidle[ntl-1] / 50u * 1e9
 echo "idle_na = $&idle_na"
 
 * runs 0 to 3: 0.35 and 1.2 V, each pin; run 4: 1.2 V on LX with 2 ns gate edges
+* runs 5 and 6: 1.2 V on LX and 0.35 V on PZT at a loose setting, trtol=7, the default charge
+* tolerance and steps of up to 2 us, with gate edges that set no breakpoint
 setplot const
 let run = 0
-while run < 5
+while run < 7
+  let tmax = 1n
   if run = 0
     alterparam vpk=0.35
     alterparam pol=0
@@ -91,8 +108,20 @@ while run < 5
     alterparam tr=2n
     alterparam rg=50
   end
+  if run = 5
+    alterparam tr=10n
+    alterparam rg=5k
+    alterparam smooth=1
+    option trtol=7
+    let tmax = 2u
+  end
+  if run = 6
+    alterparam vpk=0.35
+    alterparam pol=1
+    let tmax = 2u
+  end
   reset
-  tran 1n 26.5u uic
+  tran 1n 26.5u 0 $&tmax uic
 
   let vh = v(vbat_s)[length(v(vbat_s))-1]/2
   let t1 = 10u
@@ -100,6 +129,12 @@ while run < 5
   let t3 = t2 + 3u
   let t4 = t3 + 0.5u
   let odd = run - 2*floor(run/2)
+  if run = 5
+    let odd = 0
+  end
+  if run = 6
+    let odd = 1
+  end
   if odd = 0
     let node = v(lx)
     let gate = v(g_dn)
@@ -120,6 +155,40 @@ while run < 5
     let clr_held = v(xdn.clr)
   end
 
+  * rising edges of every latch, ON and DONE of both comparators while the low side energizes
+  let n = length(time)
+  let energizing = (time gt t1 + 20n) and (time lt t2)
+  let en1 = energizing[1,n-1]
+  let energize_flips = 0
+  let hi = v(xdn.hit) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdn.off) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdn.arm) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdn.ended) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdi.hit) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdi.off) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdi.arm) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = v(xdi.ended) gt vh
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  let hi = (v(on_n) gt vh) or (v(on_i) gt vh) or (v(done_n) gt vh) or (v(done_i) gt vh)
+  let energize_flips = energize_flips + mean((hi[1,n-1] gt hi[0,n-2]) * en1) * (n-1)
+  echo "energize_flips = $&energize_flips"
+  let dt = time[1,n-1] - time[0,n-2]
+  let longest_step_ns = vecmax(dt * en1) * 1e9
+  echo "longest_step_ns = $&longest_step_ns"
+
+  * The loose runs show the latches alone; their event timing is not judged.
+  if run > 4
+    let run = run + 1
+    continue
+  end
+
   * DONE or ON of either comparator before the delivery
   let early = (time gt 3u) and (time lt t2)
   let wrong = (v(done_n) gt vh) or (v(done_i) gt vh) or (v(on_n) gt vh) or (v(on_i) gt vh)
@@ -133,16 +202,19 @@ while run < 5
   let on_delay_ns = (tgate - tcross)*1e9
   echo "on_delay_ns = $&on_delay_ns"
 
-  * DONE after the node falls back through the battery, the hand-over's start
+  * DONE after the node falls back through the battery, the hand-over's start, and the node's
+  * height above VBATP when DONE rises
   meas tran tback when over=0 fall=1 td=20.05u
   meas tran tdone when done=vh rise=1 td=19.9u
   let done_delay_ns = (tdone - tback)*1e9
   echo "done_delay_ns = $&done_delay_ns"
+  meas tran hdone find over when done=vh rise=1 td=19.9u
+  let done_height_mv = hdone*1e3
+  echo "done_height_mv = $&done_height_mv"
 
   * edges of G_D during the delivery window
   let ev = (time gt 19.9u) and (time lt t3)
   let hi = gate gt vh
-  let n = length(hi)
   let step = abs(hi[1,n-1] - hi[0,n-2]) * ev[1,n-1]
   let gate_edges = mean(step) * (n-1)
   echo "gate_edges = $&gate_edges"
@@ -181,6 +253,44 @@ while run < 5
   meas tran dafter find done at=24.4u
   let done_ok = (dbefore gt vh) and (dheld gt vh) and (dafter lt vh)
   echo "done_ok = $&done_ok"
+  let run = run + 1
+end
+
+* body-diode plateau on LX at 2.7 and 4.5 V, no energy in the transducer
+option trtol=7
+alterparam tr=10n
+alterparam rg=5k
+alterparam smooth=0
+alterparam vpk=0
+alterparam pol=0
+alterparam lval=1
+alterparam plat=1
+let run = 0
+while run < 2
+  if run = 0
+    alterparam vdd=2.7
+  else
+    alterparam vdd=4.5
+  end
+  reset
+  tran 1n 26.5u 0 1n uic
+  let vh = v(vbat_s)[length(v(vbat_s))-1]/2
+  let t2 = 19.93u
+  meas tran toff when v(g_dn)=vh rise=1 td=19.95u
+  let plateau_us = (t2 + 1.6u - toff)*1e6
+  echo "plateau_us = $&plateau_us"
+  let n = length(time)
+  let held = (time gt toff) and (time lt t2 + 1.6u)
+  let hi = v(done_n) gt vh
+  let plateau_done_edges = mean((hi[1,n-1] gt hi[0,n-2]) * held[1,n-1]) * (n-1)
+  echo "plateau_done_edges = $&plateau_done_edges"
+  let over = v(lx) - v(vbatp)
+  meas tran plateau_v find over at=21.4u
+  let plateau_mv = plateau_v*1e3
+  echo "plateau_mv = $&plateau_mv"
+  meas tran hplat find over when v(done_n)=vh rise=1 td=19.95u
+  let plateau_done_height_mv = hplat*1e3
+  echo "plateau_done_height_mv = $&plateau_done_height_mv"
   let run = run + 1
 end
 .endc

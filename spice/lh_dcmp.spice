@@ -231,10 +231,13 @@ XGSOFFn3 s_off cmp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.2
 XGSOFFp1 GSOFF_1 hit_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSOFFp2 GSOFF_2 blk_n GSOFF_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSOFFp3 s_off cmp GSOFF_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three in series, widened so that OFF rises as fast as with two, since its delay is trip current
 XGOFFn1 off clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFn2 off off_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGOFFp1 GOFF_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGOFFp2 off off_n GOFF_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGOFFn3 off gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGOFFp1 GOFF_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGOFFp2 GOFF_2 gl GOFF_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGOFFp3 off off_n GOFF_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XGOFFNn1 off_n s_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFNn2 off_n off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFNp1 GOFFN_1 s_off VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -243,20 +246,22 @@ XCOFF off VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCOFFN off_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * node back below the battery after the off decision
-* A small copy of M1 on the same gate carries at most a few uA at 0.6 V above the battery and
-* reads high above about VBAT + 70 mV. ARM records the rise after the off edge, DONE the fall.
-XM1D dd gc NODE VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND dd nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A second sink of about 2 uA joins once ARM has seen the node high. It pulls dd down within
-* a few ns of the node falling back through VBAT + 0.1 V, so the low-side switch clamps the
-* node before it reaches ground; the first sink alone took 90 ns. Before ARM the first sink
-* alone keeps the threshold near VBAT + 50 mV, which a late trip with little current left
-* still crosses.
-XNDF dd nref dd_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNDS dd_s arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNDOFF dd en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIABn above_n dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIABp above_n dd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A pair of its own compares NODE with VBAT, so DONE's threshold does not move with gc, which
+* the step of NODE onto the body diode kicks by half a volt through M1. MD1 runs at twice the
+* current density of MD2, so dd reads high above about VBAT + 20 mV. MD2 idles at a sixth of the
+* reference through the whole event, and at the off decision MD2's sink grows eightfold and MD1
+* is switched in, so dd falls within a few ns of the node passing the threshold.
+XMD2 gd gd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD1 md_d gd NODE VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS dd off_n md_d VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDG gd nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNDGS gd off dg_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDGF dg_s nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XNDDS dd off dd_s VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDD dd_s nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNDOFF dd off_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIABn above_n dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIABp above_n dd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIABBn above above_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIABBp above above_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ARM waits about 30 ns after the off edge, so that the turn-off step of NODE has passed.
@@ -274,8 +279,12 @@ XGSARMp1 GSARM_1 off_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=
 XGSARMp2 s_arm above_n GSARM_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGARMn1 arm clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGARMn2 arm arm_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGARMp1 GARM_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGARMp2 arm arm_n GARM_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGARMn3 arm gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGARMn4 arm off_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGARMp1 GARM_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGARMp2 GARM_2 gl GARM_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGARMp3 GARM_3 off_late_n GARM_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGARMp4 arm arm_n GARM_3 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XGARMNn1 arm_n s_arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGARMNn2 arm_n arm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGARMNp1 GARMN_1 s_arm VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -286,14 +295,39 @@ XGSDONEn1 s_done arm_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as
 XGSDONEn2 s_done above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGSDONEp1 GSDONE_1 arm_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGSDONEp2 s_done above GSDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every latch is held cleared while the low-side switch is on, ARM also until OFF_LATE, and DONE
+* until ARM and while the node reads above the battery, so that a long simulator step finds only
+* one state for them. DONE is the exception while the switch is on after a delivery: lh_drv turns
+* the switch on from DONE and holds it until HOLD rises, so DONE must keep its state there. kept_n
+* samples ended_n while the switch is off and holds it on a capacitor while it is on, and DONE
+* is forced to the sample.
+XTKPn kept_n gl_n ended_n VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTKPp kept_n gl ended_n VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKP kept_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XIKPn kept kept_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIKPp kept kept_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGDONEn1 ended clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGDONEn2 ended ended_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGDONEp1 GDONE_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGDONEp2 ended ended_n GDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDONEn3 GDONE_a gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEn4 ended kept_n GDONE_a VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEn5 GDONE_b arm_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEn6 GDONE_b above VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEn7 ended gl_n GDONE_b VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONEp1 GDONE_1 clr VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp2 GDONE_2 gl GDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp3 GDONE_2 kept_n GDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp4 GDONE_3 gl_n GDONE_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp5 GDONE_4 arm_n GDONE_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp6 GDONE_3 above GDONE_4 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGDONEp7 ended ended_n GDONE_3 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XGDONENn1 ended_n s_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGDONENn2 ended_n ended VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONENn3 GDONEN_a gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDONENn4 ended_n kept GDONEN_a VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGDONENp1 GDONEN_1 s_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGDONENp2 ended_n ended GDONEN_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDONENp2 GDONEN_2 gl GDONEN_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDONENp3 GDONEN_2 kept GDONEN_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDONENp4 ended_n ended GDONEN_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCDONE ended VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCDONEN ended_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XIDO1n done_n ended VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

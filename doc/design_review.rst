@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. Later readings added the cases R15 to R20 and S2. Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. Later readings added the cases R15 to R34 and S2, the last of them from whole-chip runs. Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,76 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - high
      - Every latch of lh_dcmp is held cleared whenever no event is in progress (FIRE, stretched by 0.5 to 1.9 us, with its own HOLD low), so each has a single stable state between events. lh_seq toggles POL and clears RESTART only on an END that ends a fire.
      - ``dcmp_idle`` bench at every corner (row ``dcmp_idle``, node free for 5 ms, kicks on VSS, VBAT and the node, 50 us steps); the sequencer testbench with a stray END during a restart and between events.
+   * - R21
+     - With the sequencer as mapped kit cells in the whole chip, RESTART and POL flipped within one short step after a 50 us step, with their clocks quiet, so the chip acted as after an END and never fired at 0.35 V; at 4.5 V the flip gave the 0.1 us one-shot runt.
+     - high
+     - Both harvest benches run lh_seq through d_cosim. harvest_0v35 plays the inputs that the sequencer saw into the mapped netlist alone and counts its 1.8 V energy (R28). The replay met the same flip at ngspice's own tolerances and holds at a truncation tolerance of 1 and reltol = 1e-4.
+     - ``harvest_0v35`` at every corner and on the slow seeds (``seq_vdd_nj``, and the run fails when a replayed output edge differs from d_cosim's); ``quiescent`` keeps the mapped netlist.
+   * - R22
+     - Every whole-chip operating point failed its first plain-Newton attempt on res_xhigh_po's body resistor, and the error line voided the trims of slow seeds 5, 7 and 8.
+     - high
+     - Every whole-chip deck sets ``noopiter``. Every bench fails when an operating point falls back to a transient one (the harvest benches read their logs, the plain decks run ``benches/op_check.py`` after each run).
+     - The slow seeds of ``harvest_0v35`` at 2.7 and 4.5 V; ``tests/test_op_check.py``.
+   * - R23
+     - A harvest run took 8 to 14 CPU minutes, so CI could not land on a 2-core machine.
+     - high
+     - The sizing run is folded into the measured run (it stops after the first event, sets the drive and resumes), and the benches print the accepted steps of every ngspice run and of each phase. A project row holds a harvest run to 16,000 steps.
+     - Rows ``harvest_steps`` and ``harvest_steps_low``; the CPU table of the CI run in doc/cpu.md.
+   * - R24
+     - The crossed restart decision at the first 0.35 V peak came 0.434 ms after it, and the figures left that peak out.
+     - medium
+     - Revised by R30.
+     - As R30.
+   * - R25
+     - The trim run's widths moved by up to 1.3 % with idle fixture parts, so the chosen code followed the numerics.
+     - medium
+     - The trim deck runs at a truncation tolerance of 3, at which no width moved by more than 0.10 % when every tolerance was halved (0.38 % at 7).
+     - Recorded in doc/failures.md ("Trim widths that followed the numerics").
+   * - R26
+     - A restart hold of 2 to 4 ms shorts C_PZT through L_H, so a drive that starts during it gives low first peaks.
+     - high
+     - The harvest drive starts 5 ms into the run, and the bench fails if lh_drv's hold is still on then. The hold also keeps END high, so no event can fire while both switches are held.
+     - Both harvest benches (``hold_end_ms`` printed, the run fails if the hold outlasts the drive's start); ``drive`` bench rows on the hold length.
+   * - R27
+     - The restart and interlock cases are about 70 whole-chip runs, 200 to 290 CPU minutes at a harvest run's cost.
+     - high
+     - The full sweeps are make targets with their results in doc/sweeps.md; CI keeps the worst case of each as a short run. One CPU table covers every bench of CI.
+     - doc/sweeps.md, doc/cpu.md.
+   * - R28
+     - A separate 1.8 V run with held inputs could not put the mapped netlist through an event, and the END race (END clocks POL while it clears FIRE) was settled only by Icarus.
+     - high
+     - The replay of R21. It found that race: in the mapped cells END's clear of FIRE reached the polarity flop before END's clock did, and POL never toggled. POL and RESTART are now clocked by the fall of FIRE, which only an END or a restart causes.
+     - ``harvest_0v35`` replay at every corner and seed; the sequencer testbench.
+   * - R29
+     - A looser simulator setting judged on 1.2 V runs alone says nothing of the 0.35 V runs, where every latch flip so far happened.
+     - medium
+     - A looser setting is kept only where 1.2 V and 0.35 V runs at tt, slow and fast give the same events and POL sequence, pin minima within 2 mV and net energy within 1 % of the input energy (``scripts/compare_settings.py``).
+     - The comparison runs in doc/failures.md ("Simulator settings of the harvest runs").
+   * - R30
+     - The figures left out the first peak after reset, so the restart event counted in no row.
+     - high
+     - start_delay_ms and missed take every peak of the run, the first after reset included, and restart_delay_ms prints the first alone. The peak bench's restart rows run at both tau ends and on the slow seeds.
+     - Rows ``start_delay``, ``missed_peaks`` and their mismatch rows, ``harvest_restart_delay``, ``peak_restart_delay*``.
+   * - R31
+     - The bench took abs() of the precharge after the first event and sized the drive 11 mV short when the precharge kept the first peak's sign.
+     - medium
+     - The drive is sized in the run from the signed voltage on C_PZT at the stop.
+     - ``tests/test_harvest_setup.py`` (a known answer with each sign); every harvest run's 2 % peak check.
+   * - R32
+     - At 4.5 V DONE rose while the node still rode the body diode at VBAT + 0.72 V, because the node's step kicked the gate of the small copy of M1.
+     - high
+     - DONE comes from a pair of its own on VBAT, whose gate the node's step does not move, and reads high above about VBAT + 20 mV.
+     - ``dcmp`` bench with the node held on the body diode at VBAT + 0.75 V at 2.7 and 4.5 V; rows ``pin_undershoot_low*`` at 4.5 V.
+   * - R33
+     - At 4.5 V and 0.35 V peaks the controller spent about 0.62 nJ an event, most of it crossbar current at the arming crossing and the ARMED up-shifter's spike.
+     - medium
+     - CP_PK's output regenerates through a limited hysteresis and a current-limited first inverter; the up-shifters' output inverters are smaller. The harvest bench prints the battery-side energy of each event and between events.
+     - ``peak`` and ``shifters`` benches (energy per crossing at 2.7 and 4.5 V); ``harvest_0v35`` (``event*_vbat_nj``, ``between_vbat_nj``).
+   * - R34
+     - The restart events came 0.43 to 0.56 ms after the first peak.
+     - high
+     - Once the sensed pin has risen about 75 mV, a detector powered only during RESTART adds diode units to CP_PK's load, which makes the crossed threshold about 2 mV early, as in a normal fire. In the wrong half the pin never rises, and the late threshold stays.
+     - Rows ``peak_restart_delay*`` (both tau ends, slow seeds) and ``harvest_restart_delay``.
    * - S2
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high

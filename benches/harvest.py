@@ -73,7 +73,7 @@ def level(value, vaon, start=100e-6):
     return pwl([(0, 0), (start, value * vaon)])
 
 
-def kit_cells(netlists, folder):
+def kit_cells(netlists, folder, name="kit_cells.spice"):
     """The kit's standard cells that the netlists use, copied out of its large SPICE file."""
     wanted = set()
     for netlist in netlists:
@@ -94,8 +94,8 @@ def kit_cells(netlists, folder):
     missing = wanted - set(blocks)
     if missing:
         raise BenchError(f"the kit has no {', '.join(sorted(missing))}")
-    path = folder / "kit_cells.spice"
-    path.write_text("\n".join(line for name in sorted(blocks) for line in blocks[name]) + "\n")
+    path = folder / name
+    path.write_text("\n".join(line for cell in sorted(blocks) for line in blocks[cell]) + "\n")
     return path
 
 
@@ -315,7 +315,7 @@ def replay(vectors, temp, vbat, vaon, window):
     lines = ["leeharv harvest, sequencer replay"]
     lines += header_lines(temp, vbat, vaon)
     lines.append(f".include {environment('SIGNOFF_NETLIST')}")
-    lines.append(f".include {kit_cells([mapped, ROOT / 'spice' / 'leeharv.spice'], folder)}")
+    lines.append(f".include {kit_cells([mapped, ROOT / 'spice' / 'leeharv.spice'], folder, 'replay_cells.spice')}")
     lines.append(f".include {mapped}")
     lines += [
         # 1.8 V rail as in the chip, the sequencer's own share measured by Vseq

@@ -38,6 +38,8 @@ tests: setup rtl
 signoff: setup rtl
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config; done
+	@echo "CPU of each bench:"
+	@$(PYTHON) scripts/cpu_table.py build/signoff/*
 	@echo "Open rows (signoff/pending):"
 	@cat signoff/pending
 

@@ -35,7 +35,7 @@ def bench_of(path, root):
     """(stage, bench) from a run folder's place: spec/BENCH/CORNER or faults/FAULT/.../BENCH/CORNER."""
     parts = path.relative_to(root).parts
     if "spec" not in parts:
-        return None
+        return "other", "/".join(parts)
     where = parts.index("spec")
     stage = "faults: " + parts[where - 1] if where > 0 else "spec"
     return stage, parts[where + 1]

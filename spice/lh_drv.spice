@@ -94,8 +94,8 @@ XMB1De g_s1_pd g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
 * first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
-* The sink, 104 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.3 to 1.6 us, and the switch is at 1 Mohm 7 us after the clamp.
+* The sink, 52 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
+* of switch conductance every 1.4 to 1.8 us, and the switch is at 1 Mohm 7 to 8 us after the clamp.
 XMR1s G_S1 s1_c g_s1_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR1d g_s1_rep g_s1_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1s G_S1 g_s1_slow g_s1_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -140,8 +140,8 @@ XMBNDe g_sn_pd g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
 * first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
-* The sink, 104 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.3 to 1.6 us, and the switch is at 1 Mohm 7 us after the clamp.
+* The sink, 52 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
+* of switch conductance every 1.4 to 1.8 us, and the switch is at 1 Mohm 7 to 8 us after the clamp.
 XMRNs G_SN sn_c g_sn_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRNd g_sn_rep g_sn_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSNs G_SN g_sn_slow g_sn_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -172,12 +172,45 @@ XMTNan g_sn_late_n g_sn_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad
 XMTNbp g_sn_fast g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTNbn g_sn_fast g_sn_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp reference, two bias units, always on
-* The sinks must start within a few hundred ns of a hand-over, and their gates take about
-* 0.2 ms to charge from nA, so the reference runs all the time (1.7 nA). The MIM keeps a
-* sink's drain step from kicking it by more than about 20 %.
-XMLm ramp_ref IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLd ramp_ref ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ramp reference, four bias units, sampled
+* It runs only during OS, a slow release or the restart hold, and holds its voltage on the MIM
+* and the sinks' gates in between, so it draws nothing between events. The switches sit at the
+* mirror's drain and the diode's source, so neither IBP nor the held node is kicked much when
+* they turn. The diode's switch is long, as its leakage alone sets the droop between events.
+* The MIM keeps a sink's drain step from kicking it by more than about 20 %.
+
+* OS stretched by 20 to 30 us, two bias units out of 25 fF, so the reference stays on from OS
+* through the delivery into the release and does not switch as the release starts
+XMLop os_n OS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLon os_n OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLqp os_late os_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLqn os_late ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLqc os_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* cleared in reset, before the reference has ever run
+XMLqr os_late hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLrp os_late_n os_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLrn os_late_n os_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLtp os_held os_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLtn os_held os_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference enable
+XMLpa ref_a os_held VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLpb ref_b g_s1_slow ref_a VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLpc ref_c g_sn_slow ref_b VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLpd ref_on_n hold_run ref_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLna ref_on_n os_held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLnb ref_on_n g_s1_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLnc ref_on_n g_sn_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLnd ref_on_n hold_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLip ref_on ref_on_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLin ref_on ref_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* mirror, switches and diode
+XMLma ref_top IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLmb ref_top IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLs ramp_ref ref_on_n ref_top VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLda ramp_ref ramp_ref ref_foot VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLdb ramp_ref ramp_ref ref_foot VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLz ref_foot ref_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLc ramp_ref VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * restart hold

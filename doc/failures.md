@@ -32,7 +32,7 @@ The first harvest deck trimmed, sized the drive and ran the chip in one ngspice 
 
 ## Harvest runs too slow
 
-The first whole-chip runs took over 6 CPU minutes. The trim run used a 50 ns maximum step and the full kit cell library was parsed in every run. The trim now uses 0.5 us, and only the kit cells in use are copied into each deck. The runs are still over the 4-minute target (see the pending list), mostly because of the short steps that the next entry needs.
+The first whole-chip runs took over 6 CPU minutes. The trim run used a 50 ns maximum step and the full kit cell library was parsed in every run. The trim now uses 0.5 us, and only the kit cells in use are copied into each deck.
 
 Later attempts, each measured on harvest_1v2 at tt:
 
@@ -40,8 +40,24 @@ Later attempts, each measured on harvest_1v2 at tt:
 |---|---|---|
 | trim step and kit cells as above, default solver, `trtol=1` | 10.8 min, and no figures | `signoff sim` on the commit that rebuilt the release |
 | KLU solver (same steps, about half the time a step) and a measured run of 20.2 ms instead of 23.2 ms, with the 0.1 fC charge tolerance that the figures need | 9.5 min with figures, and 15.8 min on a busier host | clean-clone CI runs of 4741962 and fb8174c |
+| the sizing run folded into the measured run, which stops after its first event, sets the drive and resumes | 8.6 min at 518 s, 31,746 steps (trim 4,579 at its old tolerance, run 27,167) | `signoff sim signoff/leeharv.toml harvest_1v2 --corner tt` at 94c35c9 before the trim change |
 
-The charge tolerance costs about what the solver saves. A step of the whole chip still takes about 15 ms, and the supply ramp, the 2.4 ms reset hold and the reset release take about 5,000 steps in each of the sizing and measured runs before the first peak. Shortening those phases, and sizing the drive from a shorter run, are what is left.
+The accepted steps of each phase, from `signoff sim` of both harvest benches at tt, slow and fast on 4f4eba0 (0.35 V runs at 2.7 V), three events a run:
+
+| Phase | 1.2 V tt | 1.2 V slow | 1.2 V fast | 0.35 V tt | 0.35 V slow | 0.35 V fast |
+|---|---|---|---|---|---|---|
+| trim, 16 codes | 6,582 | 6,244 | 6,908 | 6,582 | 6,244 | 6,908 |
+| supply ramp, reset, restart hold and its end | 8,420 | 7,185 | 5,386 | 5,717 | 5,829 | 4,945 |
+| drive start to the first event | 813 | 1,030 | 760 | 777 | 1,007 | 905 |
+| energizing (one-shot) | 3,852 | 4,522 | 4,023 | 2,504 | 2,920 | 2,458 |
+| delivery, 2 us after the one-shot | 6,406 | 6,585 | 6,256 | 8,571 | 8,540 | 8,268 |
+| release, 2 to 15 us after | 3,858 | 4,203 | 2,815 | 1,282 | 1,403 | 1,173 |
+| DONE window, 15 to 60 us after | 596 | 2,578 | 32 | 52 | 58 | 45 |
+| between events | 3,486 | 3,888 | 3,372 | 4,015 | 3,681 | 3,046 |
+| sequencer replay | | | | 3,075 | 3,049 | 2,988 |
+| all | 34,013 | 36,235 | 29,552 | 32,575 | 32,731 | 30,736 |
+
+The CPU of these runs was 790 to 923 s each, with six run at once beside other work. Two things cost most. The delivery is crossed in steps of about 1 ns, and with both switches closed the simulator follows the 25 kHz ring of L_H and C_PZT in 1 us steps down to nanovolts, because the charge tolerance of 0.1 fC is 5 nV on C_PZT (0.75 to 3 ms of every run). Looser settings were tried next (see "Simulator settings of the harvest runs"); none of them gave the same chip, so the runs stay near 30,000 steps against the 16,000 of the project row, and harvest_cpu and ci_time stay in signoff/pending.
 
 ## Idle latches flipped within one long step
 
@@ -126,3 +142,34 @@ The measured peaks also depended on the first event: it started from an empty C_
 ## d_cosim found no Icarus image under a path with capitals
 
 In copies of the project under /tmp/w/rA and similar, the trim run failed with 'TEST_OUT did not pulse once for code 0'. ngspice lowercases the netlist, so the d_cosim model looked for the image under /tmp/w/ra, printed "Unable to open input file", warned of mismatched port counts and ran the sequencer with no ports. The harvest bench now fails on both messages and names the log. The README asks for a checkout path without capitals.
+
+## Simulator settings of the harvest runs
+
+With the latches of lh_dcmp held cleared while their low-side switch is on, looser settings were tried on the harvest decks that `signoff sim` wrote at tt on 4f4eba0 (1.2 V at 3.6 V, 0.35 V at 2.7 V), by changing only the deck's option line and running it again with ngspice. `scripts/compare_settings.py` compares each with the deck's own setting (`trtol=1`, `chgtol=1e-16`): a setting is kept only with the same events and POL sequence (every edge within 20 us), pin minima within 2 mV and net energy within 1 % of the input energy.
+
+| Setting | 1.2 V: run steps, result | 0.35 V: run steps, result |
+|---|---|---|
+| `trtol=1`, `chgtol=1e-16` (kept) | 27,431 | 22,918 |
+| `trtol=1`, default charge tolerance | 11,494: DN opened with 0.9 mA left, no DONE, LX at -0.53 V until WIN, net 6 % of the input low | 10,019: every edge 33 us off, pins 9 mV off, net 3.8 % of the input off |
+| `trtol=1`, `chgtol=1e-15` | not finished at the time of writing | peaks 1.56 and 1.75 V, the run is void |
+| `trtol=1`, `chgtol=3e-16` | 21,873: the same within 11 us, 0.005 mV and 0.15 % | 19,691: edges 41 us off, pins within 0.17 mV, net within 0.03 % |
+| `trtol=3`, `chgtol=1e-16` | no event at the first peak | not run |
+| `trtol=7`, default charge tolerance | no event at the first peak; with both switches released LX drifted to 1.5 V before the drive started | no event at the first peak |
+
+So no looser setting gave the same chip at 0.35 V, and the harvest decks keep `trtol=1` and `chgtol=1e-16`. The slow and fast corners were not tried at the looser settings, because the typical corner already failed.
+
+## Trim widths that followed the numerics
+
+The design review found that the trim run's widths moved by up to 1.3 % with fixture parts that are idle during the trim (finding R25). The trim deck ran at a truncation tolerance of 7. Run again by hand from the trim deck of a 0.35 V run at tt (94c35c9's bench with the cells of 468d493), its widths moved by up to 0.38 % when every tolerance was halved (`trtol=3.5`, reltol, abstol, vntol and chgtol at half their defaults), and a maximum step of 100 ns instead of 500 ns moved them by 0.8 %. At a truncation tolerance of 3 they moved by at most 0.10 % against the halved setting (`trtol=1.5` with the others halved), for 6,615 steps instead of 4,579. The trim deck now runs at 3. At tt the chosen code stayed 7 (9.77 us).
+
+## Restart event before any vibration
+
+In the first runs of the new harvest bench at 0.35 V, tt and 2.7 V, before the restart hold was built, the crossed comparator fell 0.35 ms after the reset was released, with no drive yet and both pins within microvolts of ground, and the restart event fired with nothing to harvest. WIN ended it, POL toggled and RESTART cleared, so at the first peak the chip waited in the wrong half and PZT went to -0.32 V. Why PK fell was not traced further. The restart hold of lh_drv now keeps END high for its 2 to 4 ms, which holds FIRE and ARMED cleared in lh_seq, so no event can fire before the free pin is released, and the bench starts its drive after the hold has ended.
+
+## The mapped sequencer lost the polarity on END
+
+The replay of the sequencer's recorded inputs into its mapped netlist (finding R28) gave POL no toggle at the END of the first event, where d_cosim's did. END clocked the polarity flop and, through idle_n, cleared FIRE, which was that flop's data. In the mapped cells the clear reached the data input before the clock edge registered; in Icarus the order of the two is fixed by the language. POL and RESTART are now clocked by the fall of FIRE itself, which only an END or a restart can cause, so their data no longer races their clock. The sequencer testbench passes as before, and the replay then matched d_cosim.
+
+## Replayed flops flipped within one step
+
+At ngspice's own tolerances the mapped sequencer, replayed alone, flipped the master latch of its FIRE flop when PK fell to arm it, with the flop's clock high and steady, in the first short step after a 50 us step; a 2 us maximum step did not help. At a truncation tolerance of 1 another latch still flipped later in the run. With a truncation tolerance of 1 and reltol of 1e-4 every output edge matched d_cosim's, for about 3,100 steps of a circuit of fifteen cells, and the replay runs there.

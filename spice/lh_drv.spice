@@ -173,14 +173,16 @@ XMTNbp g_sn_fast g_sn_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad
 XMTNbn g_sn_fast g_sn_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp reference, four bias units, sampled
-* It runs only during OS, a slow release or the restart hold, and holds its voltage on the MIM
+* It runs only from OS into the release, during a slow release or the restart hold, and holds its voltage on the MIM
 * and the sinks' gates in between, so it draws nothing between events. The switches sit at the
 * mirror's drain and the diode's source, so neither IBP nor the held node is kicked much when
 * they turn. The diode's switch is long, as its leakage alone sets the droop between events.
 * The MIM keeps a sink's drain step from kicking it by more than about 20 %.
 
-* OS stretched by 20 to 30 us, two bias units out of 25 fF, so the reference stays on from OS
-* through the delivery into the release and does not switch as the release starts
+* OS stretched by 30 to 50 us: the node is charged during OS and two bias units discharge
+* 25 fF. It drives the reference's switches directly, which need no clean edge, so the
+* reference stays on from OS through the delivery into the release and does not switch as
+* the release starts.
 XMLop os_n OS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLon os_n OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLqp os_late os_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -188,16 +190,11 @@ XMLqn os_late ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 a
 XMLqc os_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * cleared in reset, before the reference has ever run
 XMLqr os_late hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMLrp os_late_n os_late VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLrn os_late_n os_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLtp os_held os_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLtn os_held os_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* reference enable
-XMLpa ref_a os_held VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLpb ref_b g_s1_slow ref_a VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference enable for the slow releases and the restart hold
+XMLpb ref_b g_s1_slow VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLpc ref_c g_sn_slow ref_b VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLpd ref_on_n hold_run ref_c VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLna ref_on_n os_held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLnb ref_on_n g_s1_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLnc ref_on_n g_sn_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLnd ref_on_n hold_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -208,9 +205,11 @@ XMLin ref_on ref_on_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as
 XMLma ref_top IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLmb ref_top IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLs ramp_ref ref_on_n ref_top VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLso ramp_ref os_late ref_top VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLda ramp_ref ramp_ref ref_foot VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLdb ramp_ref ramp_ref ref_foot VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMLz ref_foot ref_on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLzo ref_foot os_late VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLc ramp_ref VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * restart hold

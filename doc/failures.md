@@ -151,7 +151,7 @@ With the latches of lh_dcmp held cleared while their low-side switch is on, loos
 |---|---|---|
 | `trtol=1`, `chgtol=1e-16` (kept) | 27,431 | 22,918 |
 | `trtol=1`, default charge tolerance | 11,494: DN opened with 0.9 mA left, no DONE, LX at -0.53 V until WIN, net 6 % of the input low | 10,019: every edge 33 us off, pins 9 mV off, net 3.8 % of the input off |
-| `trtol=1`, `chgtol=1e-15` | not finished at the time of writing | peaks 1.56 and 1.75 V, the run is void |
+| `trtol=1`, `chgtol=1e-15` | 20,824: the same within 10 us, 0.005 mV and 0.04 % | peaks 1.56 and 1.75 V, the run is void |
 | `trtol=1`, `chgtol=3e-16` | 21,873: the same within 11 us, 0.005 mV and 0.15 % | 19,691: edges 41 us off, pins within 0.17 mV, net within 0.03 % |
 | `trtol=3`, `chgtol=1e-16` | no event at the first peak | not run |
 | `trtol=7`, default charge tolerance | no event at the first peak; with both switches released LX drifted to 1.5 V before the drive started | no event at the first peak |

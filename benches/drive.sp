@@ -4,7 +4,7 @@ lh_drv edges, hand-over and slow release into the gates of lh_power
 * restart hold. Then three events 0.4 ms apart (positive, negative, positive), the HOLDs changing
 * 0.1, 1 and 5 us after the hand-over, and OS asking for S1 while DI conducts.
 .param th=0.7m tf=2m
-.param t0=5m t1={t0+0.4m} t2={t0+0.8m} t3={t0+1m}
+.param t0=5.6m t1={t0+0.4m} t2={t0+0.8m} t3={t0+1m}
 .param hd0=0.1u hd1=1u hd2=5u
 
 * battery, and lh_bias with lh_peak idle as its IBP load
@@ -65,43 +65,43 @@ meas dc vg1m when rprobe=1e6
 set vg1k_v = "$&vg1k"
 set vg1m_v = "$&vg1m"
 
-tran 5n 6.04m 0 200n
+tran 5n 6.64m 0 200n
 
 * release of S1, SN and S1: microseconds per decade from 1 kohm to 1 Mohm, and from the
 * hand-over to 1 Mohm
-meas tran a1k when v(gs1)=$vg1k_v fall=1 td=5.0199m
-meas tran a1m when v(gs1)=$vg1m_v fall=1 td=5.0199m
-meas tran b1k when v(gsn)=$vg1k_v fall=1 td=5.4199m
-meas tran b1m when v(gsn)=$vg1m_v fall=1 td=5.4199m
-meas tran c1k when v(gs1)=$vg1k_v fall=1 td=5.8199m
-meas tran c1m when v(gs1)=$vg1m_v fall=1 td=5.8199m
+meas tran a1k when v(gs1)=$vg1k_v fall=1 td=5.6199m
+meas tran a1m when v(gs1)=$vg1m_v fall=1 td=5.6199m
+meas tran b1k when v(gsn)=$vg1k_v fall=1 td=6.0199m
+meas tran b1m when v(gsn)=$vg1m_v fall=1 td=6.0199m
+meas tran c1k when v(gs1)=$vg1k_v fall=1 td=6.4199m
+meas tran c1m when v(gs1)=$vg1m_v fall=1 td=6.4199m
 let dec_a = (a1m - a1k)/3*1e6
 let dec_b = (b1m - b1k)/3*1e6
 let dec_c = (c1m - c1k)/3*1e6
 let release_dec_min_us = min(min(dec_a, dec_b), dec_c)
 let release_dec_max_us = max(max(dec_a, dec_b), dec_c)
-let off_a = (a1m - 5.02m)*1e6
-let off_b = (b1m - 5.42m)*1e6
-let off_c = (c1m - 5.82m)*1e6
+let off_a = (a1m - 5.62m)*1e6
+let off_b = (b1m - 6.02m)*1e6
+let off_c = (c1m - 6.42m)*1e6
 let release_off_us = max(max(off_a, off_b), off_c)
 echo "vg1k_v = $vg1k_v"
 echo "vg1m_v = $vg1m_v"
 
-* edges of SN in the first event, END, interlock, idle current at the end
+* edges of SN in the first event, END, interlock, idle current before the first event
 let vb = v(vbat)[length(time)-1]
 let v10 = 0.1*vb
 let v50 = 0.5*vb
 let v90 = 0.9*vb
-meas tran sn_rise trig v(gsn) val=$&v10 rise=1 td=4.9999m targ v(gsn) val=$&v90 rise=1 td=4.9999m
-meas tran sn_fall trig v(gsn) val=$&v90 fall=1 td=5.0099m targ v(gsn) val=$&v10 fall=1 td=5.0099m
-meas tran end_rise when v(endo)=$&v50 rise=1 td=5.0199m
-meas tran iq avg i(vbat) from=6.03m to=6.04m
-meas tran s1_locked max v(gs1) from=6.0002m to=6.0049m
-meas tran s1_after find v(gs1) at=6.007m
+meas tran sn_rise trig v(gsn) val=$&v10 rise=1 td=5.5999m targ v(gsn) val=$&v90 rise=1 td=5.5999m
+meas tran sn_fall trig v(gsn) val=$&v90 fall=1 td=5.6099m targ v(gsn) val=$&v10 fall=1 td=5.6099m
+meas tran end_rise when v(endo)=$&v50 rise=1 td=5.6199m
+meas tran iq avg i(vbat) from=5.5m to=5.59m
+meas tran s1_locked max v(gs1) from=6.6002m to=6.6049m
+meas tran s1_after find v(gs1) at=6.607m
 let interlock_ok = (s1_locked lt v10) * (s1_after gt v90)
 let sn_rise_ns = sn_rise*1e9
 let sn_fall_ns = sn_fall*1e9
-let end_delay_ns = (end_rise - 5.02m)*1e9
+let end_delay_ns = (end_rise - 5.62m)*1e9
 let idle_na = -iq*1e9
 print dec_a dec_b dec_c off_a off_b off_c
 

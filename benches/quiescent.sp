@@ -1,6 +1,6 @@
 quiescent current between events, sequencer as its mapped kit-cell netlist
 .param vbat_run={vdd} vaon_run={vdd_aon} idrive=0 tshift=2.5m
-.option trtol=1
+.option trtol=1 noopiter
 .include $ROOT/benches/harvest_fixture.sp
 .include $ROOT/spice/leeharv.spice
 .include $ROOT/build/rtl/lh_seq.spice
@@ -22,6 +22,12 @@ meas tran rail_a avg i(vaon) from=5m to=6m
 let iq_na = -(battery_p_a + battery_a + rail_a)*1e9
 let ibat_na = -(battery_p_a + battery_a)*1e9
 let iaon_na = -rail_a*1e9
-print iq_na ibat_na iaon_na
+* the restart hold must be over in the window, or no figure is printed
+meas tran hold_v max v(xchip.xdrive.restart_hold) from=5m to=6m
+if hold_v < 0.5
+  print iq_na ibat_na iaon_na
+else
+  echo "quiescent: the restart hold is still on in the window"
+end
 .endc
 .end

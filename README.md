@@ -2,7 +2,7 @@
 
 leeharv is a SKY130 hard macro that charges a 2.7 to 4.5 V battery from a piezoelectric transducer, with no rectifier and a single off-chip inductor. The transducer (20 nF) and the inductor (2 mH, 5 ohm) sit in series between the pins PZT and LX. During each half of the vibration one pin is grounded and the other follows the transducer. At the voltage peak the second pin is grounded too, for a quarter LC period, so that C_PZT empties into the inductor. The pin is then released and the inductor pushes its current into the battery through a synchronous diode, a PMOS switch driven by a common-gate comparator that wakes only for its own delivery. Both polarities are harvested, and neither pin is driven below ground.
 
-Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The phase sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim and Icarus, and as its mapped sky130_fd_sc_hd netlist where its 1.8 V leakage matters.
+Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The phase sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim and Icarus in the whole-chip runs. Its mapped sky130_fd_sc_hd netlist runs in the quiescent bench, and at 0.35 V peaks it is replayed alone with the inputs that the sequencer saw in the chip, so that its 1.8 V energy is counted. After a reset, a test fire or a loss of bias both switches stay on for 2 to 4 ms before the free pin is released.
 
 ## Block diagram
 
@@ -101,14 +101,15 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures (10 to 16 CPU minutes) |
-| `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run signoff/leeharv.toml` whole, then it prints signoff/pending |
+| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (8 to 15 CPU minutes) |
+| `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
+| `make crossings` | each cell's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command; it runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where the specification asks for it, and judges each figure against the locked limits in signoff/leeharv.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the installed sign-off command; it runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where the specification asks for it, and judges each figure against the locked limits in signoff/leeharv.limits.toml and the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Repository
 
@@ -117,7 +118,8 @@ The project needs `signoff`, the installed sign-off command; it runs every bench
 | spice/ | one subcircuit a file, the top level leeharv.spice, and the d_cosim wrapper of the sequencer |
 | rtl/ | lh_seq.sv, the sequencer |
 | benches/ | ngspice decks of every bench, and the harvest bench driver with its measurements |
-| scripts/ | synthesis of the sequencer and its SPICE netlist, the results table |
+| scripts/ | synthesis of the sequencer and its SPICE netlist, the results table, the CPU table of a run and the comparison of simulator settings |
+| crossings/ | the configuration and script of the crossing runs |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the sequencer testbench and the planted faults |
-| doc/ | the design review and the design failures met so far |
+| doc/ | the design review, the design failures met so far, the crossings and the CPU of the CI run |

@@ -81,18 +81,19 @@ XGBOp1 GBO_1 gl VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16
 XGBOp2 boost bd_late GBO_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias enable: window, switch on, or off until DONE
+* en and en_n drive the kick capacitors of the reference, so their edges are kept fast.
 XGOFFNDn1 off_wait off_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFNDn2 off_wait ended VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGOFFNDp1 GOFFND_1 off_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGOFFNDp2 off_wait ended GOFFND_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGENn1 en_n window VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGENn2 en_n ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGENn3 en_n off_wait VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGENn1 en_n window VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGENn2 en_n ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGENn3 en_n off_wait VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGENp1 GEN_1 window VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGENp2 GEN_2 ON GEN_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGENp3 en_n off_wait GEN_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIENn en en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIENp en en_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIENn en en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIENp en en_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * comparator released once the boost is over
 XGRUNn1 run en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGRUNn2 run boost VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,9 +102,11 @@ XGRUNp2 run boost GRUN_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=
 XIRUNn run_n run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIRUNp run_n run VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference, about 1 uA at 2.7 V and 2 uA at 4.5 V
+* reference, about 1.8 uA at 2.7 V and 3.6 uA at 4.5 V
+* Sized for the drawn cell: its wiring slows the comparator, and the trip at slow and 2.25 mA/us
+* needs half as much current again as the schematic alone.
 XPEN rtop en_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRREF rtop nref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=260
+XRREF rtop nref VSS sky130_fd_pr__res_xhigh_po w=0.35 l=170
 XNREF nref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XNROFF nref en_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 pref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
@@ -111,8 +114,9 @@ XP4 pref pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=
 XPROFF pref en VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Both mirror gates get a charge kick at enable. The resistor alone would need microseconds
 * to charge the 1 pF on nref, and any overshoot drains quickly through the diodes.
-XKN en nref sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XKP en_n pref sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* The kicks are sized for the drawn cell, whose wiring adds about a third to pref.
+XKN en nref sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XKP en_n pref sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * common-gate input pair, 400 um2 a side, in weak inversion
 * M2's source and both wells are on VBAT, so no bias current is drawn from VBATP. The two
@@ -149,8 +153,9 @@ XGCUTp2 pass boost GCUT_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as
 XNCUT ca pass ca_m VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current gain stage
-* The excess of M1 over its sink is mirrored 4x against I3, equal to the sink current, so M1
-* must carry 25 % more than M2. That is the built-in offset, about 6 mV.
+* The excess of M1 over its sink is mirrored 4x against I3, seven sixths of the sink current, so
+* M1 must carry 29 % more than M2. That is the built-in offset, about 7 mV; the seventh unit pays
+* for the slower decision of the drawn cell at slow.
 XNCL ca ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3_1 cb ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3_2 cb ca VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,6 +167,7 @@ XP3_3 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=
 XP3_4 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_5 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3_6 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_7 cb pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Both gain nodes are held at rest until the boost is over. The kicks at enable otherwise
 * lift ca, and a false CMP would turn the switch on with NODE below the battery.
 XNCA ca run_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -207,7 +213,7 @@ XGONp2 GON_2 off GON_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.
 XGONp3 ON gl GON_2 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * blanking after the switch turns on
-XPT tc pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT tc pref VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCT tc VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XNTR tc hit_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIBLn blk_n tc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -51,3 +51,25 @@ crossings: setup rtl
 
 clean:
 	rm -rf build
+
+# lh_dcmp drawn: the layout, its DRC and LVS, its extraction and its picture
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout layout-check layout-extract layout-image
+
+layout: build/layout/lh_dcmp.gds
+
+build/layout/lh_dcmp.gds: layout/lh_dcmp.tcl spice/lh_dcmp.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lh_dcmp.tcl </dev/null
+	test -s $@
+
+layout-check: layout
+	signoff run signoff/lh_dcmp.toml --only drc,lvs
+
+layout-extract: layout
+	signoff extract signoff/lh_dcmp.toml lh_dcmp
+
+layout-image: layout
+	$(KLAYOUT_PYTHON) layout/image.py build/layout/lh_dcmp.gds doc/lh_dcmp.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

@@ -94,12 +94,12 @@ XMB1De g_s1_pd g_s1_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
 * first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
-* The sink, 52 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.4 to 1.8 us, and the switch is at 1 Mohm 7 to 8 us after the clamp.
+* The sink, 60 reference units or about 200 nA, then ramps the gate at about 90 mV/us, a decade
+* of switch conductance every 1.2 to 1.6 us, and the switch is at 1 Mohm 6 to 7 us after the clamp.
 XMR1s G_S1 s1_c g_s1_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR1d g_s1_rep g_s1_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1s G_S1 g_s1_slow g_s1_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1k g_s1_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMS1k g_s1_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMS1np g_s1_slow_x s1_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1pp g_s1_slow g_s1_fast g_s1_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1na g_s1_slow s1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,12 +140,12 @@ XMBNDe g_sn_pd g_sn_fast VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 ad=8.7 
 * Released slowly until the timer below has run. A small diode-connected copy of the switch
 * first pulls the gate down to about 0.9 V, where the switch is still some tens of ohms and can
 * carry the current left in L_H, so the start of the slow part follows the switch's threshold.
-* The sink, 52 reference units or about 180 nA, then ramps the gate at about 80 mV/us, a decade
-* of switch conductance every 1.4 to 1.8 us, and the switch is at 1 Mohm 7 to 8 us after the clamp.
+* The sink, 60 reference units or about 200 nA, then ramps the gate at about 90 mV/us, a decade
+* of switch conductance every 1.2 to 1.6 us, and the switch is at 1 Mohm 6 to 7 us after the clamp.
 XMRNs G_SN sn_c g_sn_rep VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRNd g_sn_rep g_sn_rep VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSNs G_SN g_sn_slow g_sn_sink VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSNk g_sn_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=52 L=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+XMSNk g_sn_sink ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMSNnp g_sn_slow_x sn_b VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSNpp g_sn_slow g_sn_fast g_sn_slow_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSNna g_sn_slow sn_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -231,19 +231,12 @@ XMHGn hold_clear_n held_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0
 XMHCp hold_clear hold_clear_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHCn hold_clear hold_clear_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* end-of-hold latch, cleared while both HOLDs are high
-XMHLpa hold_l_x hold_clear VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHLpb hold_done hold_done_n hold_l_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHLna hold_done hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHLnb hold_done hold_done_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHMpa hold_m_x hold_set VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHMpb hold_done_n hold_done hold_m_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHMna hold_done_n hold_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHMnb hold_done_n hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold output
 XMHOp restart_hold hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHOn restart_hold hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The release timers start 0.3 to 1.5 us after the hold ends, once the switch is already in
-* its slow release, so their start does not fall in the same instant as the latch and gates.
+* its slow release, so their start does not fall in the same instant as the hold output and
+* the gates.
 XMHOdp restart_slow hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHOdn restart_slow hold_done restart_slow_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHOdm restart_slow_x hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -276,16 +269,17 @@ XMHQz hold_ref hold_stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12
 XMHDs hold_d_x hold_stop VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHDp hold_sense hold_ramp hold_d_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHDn hold_sense hold_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The trip holds the sense node low until the next clear, whose PMOS overrides it.
+* The clear's PMOS overrides the trip's hold on the sense node.
 XMHDr hold_sense hold_clear_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHTp hold_trip hold_sense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHTn hold_trip hold_sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHTf hold_sense hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* two plain inverters give the latch a clean edge
+* The sense node and the trip hold each other until the next clear, so they are the hold's
+* latch; two plain inverters give its output a clean edge.
 XMHUp hold_set_n hold_trip VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHUn hold_set_n hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMHVp hold_set hold_set_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHVn hold_set hold_set_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHVp hold_done hold_set_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHVn hold_done hold_set_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * END = DONE_N | DONE_I | WIN | restart_hold
 * END stays high through reset and the restart hold, so lh_seq keeps FIRE and ARMED cleared and

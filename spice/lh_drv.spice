@@ -234,15 +234,16 @@ XMHCn hold_clear hold_clear_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=
 * hold output
 XMHOp restart_hold hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHOn restart_hold hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The release timers start 0.3 to 1.5 us after the hold ends, once the switch is already in
-* its slow release, so their start does not fall in the same instant as the hold output and
-* the gates.
+* The release timers start 40 to 60 us after the hold ends, when the switch is well into its
+* slow release. Started in the same instant as the hold output and the gates, a timer was seen
+* to snap high within one long simulator step of a whole-chip run, which released the switch
+* at once. Two reference units empty 50 fF.
 XMHOdp restart_slow hold_done VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHOdn restart_slow hold_done restart_slow_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHOdm restart_slow_x hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHOdc restart_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XMHOep restart_late_n restart_slow VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHOen restart_late_n restart_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHOdn restart_slow hold_done restart_slow_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHOdm restart_slow_x ramp_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHOdc restart_slow VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMHOep restart_late_n restart_slow VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHOen restart_late_n restart_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHOfp restart_late restart_late_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHOfn restart_late restart_late_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -73,3 +73,18 @@ layout-extract: layout
 
 layout-image: layout
 	$(KLAYOUT_PYTHON) layout/image.py build/layout/lh_dcmp.gds doc/lh_dcmp.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# restart and interlock sweeps of the design review, run once outside CI (doc/sweeps.md)
+SWEEPS_OUT ?= build/sweeps
+.PHONY: sweeps restart-sweep interlock-sweep sweep-trims
+sweeps: setup rtl
+	sweeps/run.sh $(SWEEPS_OUT) restart interlock
+
+restart-sweep: setup rtl
+	sweeps/run.sh $(SWEEPS_OUT) restart
+
+interlock-sweep: setup rtl
+	sweeps/run.sh $(SWEEPS_OUT) interlock
+
+sweep-trims: setup rtl
+	sweeps/run.sh $(SWEEPS_OUT) trim

@@ -35,7 +35,7 @@ tests: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole; the locked limits are included, not run
-signoff: setup rtl
+signoff: setup rtl layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 	@echo "CPU of each bench:"

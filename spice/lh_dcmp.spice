@@ -310,6 +310,11 @@ XGSDONEp2 s_done above GSDONE_1 VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1
 XTKPn kept_n gl_n ended_n VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTKPp kept_n gl ended_n VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCKP kept_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* kept_n is tied high whenever the latches are cleared. The held switch stays on for a whole
+* half-cycle, and from power-up until the first event, and the floating sample drifted to
+* mid-rail there, where its inverter drew 0.6 uA.
+XKPCa kept_n idle_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPCb kept_n hold_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIKPn kept kept_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIKPp kept kept_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGDONEn1 ended clr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,9 +29,10 @@ OMEGA = 2 * numpy.pi * 100
 PERIOD_S = 10e-3
 CPZT = 20e-9
 RESET_AT_S = 0.3e-3
-# The restart hold keeps both switches on for up to 4 ms after BIAS_OK and RESET_N, and the
-# drive must start after it (about 0.5 ms of bias start-up at slow, then the hold).
-TSHIFT_S = 5.0e-3
+# The restart hold keeps both switches on after BIAS_OK and RESET_N, and the drive must start
+# after it. At slow and 4.5 V it ended between 4.35 and 5.25 ms on the slow seeds, so the drive
+# starts at 5.6 ms, as in the drive bench.
+TSHIFT_S = 5.6e-3
 FIRST_PEAK_S = TSHIFT_S + PERIOD_S / 2
 SIZING_AT_S = FIRST_PEAK_S + 0.8e-3
 STOP_S = FIRST_PEAK_S + 1.25 * PERIOD_S + 50e-6

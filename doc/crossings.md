@@ -21,7 +21,8 @@ current). All figures are from the schematic.
 ## Runs
 
 The cells lh_power, lh_dcmp and lh_drv were run from a clone of the main branch at ecf3ce5,
-with `crossings/run.sh OUT power dcmp_trip drive`. The cells lh_peak, lh_oneshot, lh_lsup,
+with `crossings/run.sh OUT power dcmp_trip drive`. lh_drv was run again at bc0f57c, after its
+release sinks were rebuilt, with `crossings/run.sh OUT drive`; the lh_drv rows below give both. The cells lh_peak, lh_oneshot, lh_lsup,
 lh_lsdn and lh_bias were run at ff3c4d9 with `crossings/run.sh OUT peak oneshot shifters startup
 startup_ramps`. lh_lsdn has no bench of its own and is covered by the shifters bench.
 
@@ -38,10 +39,11 @@ row of the table below was met at all four corners.
 | lh_power | all | power.c_lx_pf | at most 15 pF | 0.75 to 0.79 pF |
 | lh_dcmp | all | dcmp_trip.trip_ma_2p25 | at least 0 mA | 0.071 to 0.568 mA |
 | lh_dcmp | all | dcmp_trip.trip_ma_1p35 | at least 0 mA | 0.398 to 0.759 mA |
-| lh_drv | fast_hot_low | drive.release_dec_max_us | at most 2 us | 2.077 us, missed |
-| lh_drv | ff_passives_high | drive.release_dec_max_us | at most 2 us | 1.883 us |
-| lh_drv | all | drive.release_dec_min_us | at least 1 us | 1.108 to 2.070 us |
-| lh_drv | all | drive.sn_fall_ns, sn_rise_ns | at most 20 ns | 0.78 to 1.28 ns |
+| lh_drv | fast_hot_low | drive.release_dec_max_us | at most 2 us | 2.077 us, missed (ecf3ce5); 1.865 us (bc0f57c) |
+| lh_drv | ff_passives_high | drive.release_dec_max_us | at most 2 us | 1.883 us (ecf3ce5); 1.609 us (bc0f57c) |
+| lh_drv | ss_passives_low | drive.release_dec_min_us | at least 1 us | 1.108 us or more (ecf3ce5); 0.967 us, missed (bc0f57c) |
+| lh_drv | all | drive.release_dec_min_us | at least 1 us | 0.967 to 1.849 us (bc0f57c) |
+| lh_drv | all | drive.sn_fall_ns | at most 20 ns | 0.80 to 1.47 ns (bc0f57c) |
 | lh_drv | all | drive.interlock_ok | 1 | 1 |
 | lh_peak | all | peak.start_delay_ms, short and long tau | -0.5 to 0.5 ms | -0.125 to 0.230 ms |
 | lh_peak | all | peak.restart_delay_ms, short and long tau | -0.35 to 0.35 ms | -0.113 to 0.237 ms |
@@ -60,6 +62,11 @@ row of the table below was met at all four corners.
 | lh_lsup | all | shifters.vdd_off_out_v | at most 0.1 V | below 0.1 uV |
 | lh_bias | all | startup.t_start_ms | at most 5 ms | 0.25 to 0.54 ms |
 | lh_bias | all | startup_ramps.t_start_worst_ms | at most 5 ms | 0.25 to 0.54 ms |
+
+The rebuilt release of lh_drv now meets its slowest figure at fast_hot_low but is 3 % too fast
+at ss_passives_low, where the transistors are slow and the resistors low: the window of 1 to 2 us
+a decade holds 0.967 to 1.865 us over the four crossings, a spread of 1.93 times, so a ramp about
+4 % slower would fit all of them with little margin. It is listed in signoff/pending.
 
 The trimmed one-shot still lands within 1 % (ss_passives_low, code 15, 10.01 us at the corner)
 and 5 % (ff_passives_high, code 0, 10.41 us) of 9.93 us, but the trim range, 1.93 times from code

@@ -25,7 +25,7 @@ build/rtl/lh_seq.spice: build/rtl/lh_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
 
 # the main job: one harvest at the typical corner, with its figures
-harvest: setup rtl
+harvest: setup rtl layout
 	signoff sim $(CONFIG) harvest_1v2 --corner tt
 
 # what CI runs

@@ -21,7 +21,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 
 ## Results
 
-The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line; every figure comes from transistor-level schematics (no layout is drawn yet). Rows that are not met are listed, with their reasons, in signoff/pending.
+The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. A row whose bench contains lh_dcmp says so in its status ("extracted"), and the efficiency and reverse-charge rows are judged that way. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
 Run: `signoff run signoff/leeharv.toml` on commit 4741962, verdict OPEN.
@@ -101,15 +101,23 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (8 to 15 CPU minutes) |
+| `make harvest` | installs the Python packages, builds the sequencer, draws lh_dcmp and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (8 to 15 CPU minutes) |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
 | `make crossings` | each cell's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
+| `make layout` | draws lh_dcmp with Magic from the PDK's device generators (build/layout/lh_dcmp.gds); `make layout-check` runs its DRC and LVS, `make layout-extract` its extraction and `make layout-image` writes doc/lh_dcmp.png |
+| `make sweeps` | the restart and interlock sweeps of the design review on the whole chip, outside CI (not run yet, see signoff/pending) |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.
 
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command; it runs every bench at the typical, slow and fast corners, with fixed-seed mismatch where the specification asks for it, and judges each figure against the locked limits in signoff/leeharv.limits.toml and the project's own rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+
+## Layout
+
+lh_dcmp is drawn by layout/lh_dcmp.tcl, a Magic script that places every device from the PDK's own generators, with its guard ring, in four rows that face two routing channels. The input pair, M1 and M2 of four units each, sits in one row in the order ABBA ABBA between two dummies, and the matched sinks are interleaved the same way. It is DRC clean in Magic and in KLayout with the kit's decks, matches spice/lh_dcmp.spice in Netgen, and is extracted for capacitance only. signoff/lh_dcmp.toml judges all three and one row on the extracted cell alone (the trip before the current reverses at 2.25 mA/us), and its planted fault widens the track of the gain node, which DRC and LVS pass and that row catches. No GDS or extracted netlist is committed.
+
+![lh_dcmp](doc/lh_dcmp.png)
 
 ## Repository
 
@@ -120,6 +128,8 @@ The project needs `signoff`, the installed sign-off command; it runs every bench
 | benches/ | ngspice decks of every bench, and the harvest bench driver with its measurements |
 | scripts/ | synthesis of the sequencer and its SPICE netlist, the results table, the CPU table of a run and the comparison of simulator settings |
 | crossings/ | the configuration and script of the crossing runs |
+| layout/ | the Magic script that draws lh_dcmp and the script that writes its picture |
+| sweeps/ | the configuration, script and summary of the restart and interlock sweeps |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the sequencer testbench and the planted faults |
-| doc/ | the design review, the design failures met so far, the crossings and the CPU of the CI run |
+| doc/ | the design review, the design failures met so far, the crossings, the energy budget as measured, the recorded attempts on rows out of reach, the CPU of the CI run and the picture of lh_dcmp |

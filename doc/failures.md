@@ -173,3 +173,15 @@ The replay of the sequencer's recorded inputs into its mapped netlist (finding R
 ## Replayed flops flipped within one step
 
 At ngspice's own tolerances the mapped sequencer, replayed alone, flipped the master latch of its FIRE flop when PK fell to arm it, with the flop's clock high and steady, in the first short step after a 50 us step; a 2 us maximum step did not help. At a truncation tolerance of 1 another latch still flipped later in the run. With a truncation tolerance of 1 and reltol of 1e-4 every output edge matched d_cosim's, for about 3,100 steps of a circuit of fifteen cells, and the replay runs there.
+
+## Quiescent current of 0.6 uA from a floating sample in lh_dcmp
+
+In the CI run of dfcba25 the quiescent row read 627.8 nA against 40 nA, and the planted fault peak_tail_mirror could catch nothing because the row failed without it. The node kept_n of lh_dcmp samples the comparator's state at the end of an event and is driven only then. While a switch is held on for a whole half-cycle, and from power-up until the first event, it floated, drifted to mid-rail and its inverter drew about 0.6 uA from the battery. Two minimum PMOS devices now tie kept_n to VBAT while the latches are cleared (idle_n low) or the comparator's switch is held (hold_n low). The quiescent bench then read 19.2 nA at tt (`signoff sim signoff/leeharv.toml quiescent --corner tt` at bc0f57c), and lh_dcmp's own sign-off configuration passed with the two devices drawn.
+
+## Restart hold too long at slow and 4.5 V
+
+With the harvest drive starting at 5.0 ms, the 0.35 V runs at slow and 4.5 V with mismatch (`signoff sim signoff/leeharv.toml harvest_0v35 --corner slow --samples 8` at bc0f57c) showed the restart hold ending between 4.35 and 5.25 ms (3.65 to 4.55 ms after SN_HOLD fell), against 4.3 to 4.45 ms at 2.7 V. On seed 1 the hold was still on when the drive started, and the bench stopped on its own check. On seed 5 the hold ended at 5.25 ms, after the drive had started, and the restart event fired 6 us later; on seed 7 it ended at 4.98 ms and the restart event fired at 5.26 ms. Both fired with the transducer at about 1 mV, so there was no event at the first peak and the bench stopped on its measure. On seed 6 the hold ended at 4.44 ms and PK never fell, at the first peak or later: the crossed decision was not made at all (not traced further). The hold of lh_drv grows with the battery voltage, and the drive bench ran only at each corner's own supply (2.7 V at slow), where it read 3.51 ms. The harvest benches now start the drive at 5.6 ms, and the restart hold row runs at 2.7 and 4.5 V. The hold itself is not yet independent of the battery (signoff/pending).
+
+## PZT node network thrown below ground within one step
+
+In the same slow 4.5 V run without mismatch, the first event came 0.19 ms after the first peak and delivered, and LX was then held with PZT free. At 11.2652 ms, after a 34.6 us step and three cuts of the step to 68 ns, ngspice accepted a point at which PZT and the inductor's far end had both moved 0.58 V down together, the sense and copy nodes of lh_peak's RC copy 0.85 to 0.88 V down, and the inductor current from 0 to 20 uA. No input or logic signal changed there, and the charge on the copy's 9 pF of MIM had no path to move in 68 ns. The copy network, res_xhigh_po to VSS, then stayed at -0.88 V, pulled PZT through the sense switch to the body-diode clamp at -0.566 V and held it there, so the later peaks read 0.567 V and the bench stopped on its 2 % check. The trace was repeated by running the bench's own deck again with more nodes written, under the run's start-up file; without that file (ngspice's default behaviour, not the kit's `hsa`) the same deck took another path. The kit's res_xhigh_po model is used outside its range once a node of the copy falls below VSS (see "res_xhigh_po and the first attempt at the operating point"). Not mended yet: the 0.35 V rows at slow and 4.5 V stay in signoff/pending where it recurs.

@@ -214,9 +214,10 @@ XMLc ramp_ref VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * restart hold
 * Both switches stay on for 2 to 4 ms after the HOLDs, both high in reset, test or loss of
-* bias, part again. A unit of IBP charges the ramp until it is within a PMOS threshold of the
-* battery. The swing grows with VBAT and falls with the PMOS threshold, which offsets the
-* spread of IBP over the corners. Nothing here draws current outside the hold.
+* bias, part again. A bias unit charges a gate capacitor up to the drop of 24 units across a
+* resistor of the bias's own poly. That drop follows IBP with the battery, the temperature and
+* the corner, so the length is set by the resistor and the gate oxide alone. Nothing here draws
+* current outside the hold.
 XMHBpa held_n S1_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHBpb held_n SN_HOLD VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHBna held_n S1_HOLD held_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -255,28 +256,59 @@ XMHRnb hold_run hold_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 a
 XMHSp hold_stop hold_run VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHSn hold_stop hold_run VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp, one bias unit into 0.9 pF
-* It is reset only by the clear, so the sensing PMOS stays off once the hold has ended.
+* ramp, one bias unit into 1.8 pF of PMOS gate (740 um2)
+* The capacitor is a PMOS gate rather than a MIM, because the oxide does not move with the
+* kit's corners while the MIM spreads by 11 %. Its channel stays inverted, as the ramp ends
+* more than 1.5 V below the battery. The ramp is reset only by the clear.
 XMHAm hold_a_m IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHAs hold_ramp hold_stop hold_a_m VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHAc hold_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XMHAc VBAT hold_ramp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=37 L=20 ad=10.73 as=10.73 pd=74.58 ps=74.58
 XMHAz hold_ramp hold_clear VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* sensing PMOS against one bias unit
-XMHQm hold_r_m IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHQs hold_ref hold_stop hold_r_m VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHQd hold_ref hold_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHQz hold_ref hold_stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMHDs hold_d_x hold_stop VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHDp hold_sense hold_ramp hold_d_x VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHDn hold_sense hold_ref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* threshold, about 24 bias units into 51 Mohm (6900 um of the bias's poly), about 1 V
+* The sources are half as long as a unit, so they load IBP with a quarter of the gate, and
+* at L = 5 they still follow a unit within 5 % over the corners and the battery. The switch
+* is on the battery side, so no drain swings from the battery and kicks IBP.
+XMHLs hold_l_s hold_stop VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHL1 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL2 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL3 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL4 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL5 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL6 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL7 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL8 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL9 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL10 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL11 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHL12 hold_lim IBP hold_l_s VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The clamp holds the node at VSS between holds, and its drain junction keeps the operating
+* point off a false solution at -91 V. The resistor is one instance rather than a chain, because
+* the poly's voltage coefficient turns its resistance negative at some kV, and an inner node of
+* a chain was seen to settle there once the hold ended and no current flowed.
+XMHLz hold_lim hold_stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRH hold_lim VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6900
+
+* comparator, PMOS pair on two bias units, 4/4 um against offset
+* hold_hit rises once the ramp passes the threshold by about 20 mV. The mirror's 2:1 keeps
+* hold_hit low while both inputs still sit at VSS as the hold starts.
+XMHKm hold_k_m IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHKs hold_tail hold_stop hold_k_m VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHKa hold_k_d hold_ramp hold_tail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHKb hold_hit hold_lim hold_tail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHKd hold_k_d hold_k_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHKn hold_hit hold_k_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHKz hold_hit hold_stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* latch, set by the comparator and cleared with the HOLDs
+* The keeper is long, so the set NMOS wins from the lowest high level of hold_hit, about 1.5 V.
 * The clear's PMOS overrides the trip's hold on the sense node.
 XMHDr hold_sense hold_clear_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHDn hold_sense hold_hit VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHDk hold_sense hold_trip VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHTp hold_trip hold_sense VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHTn hold_trip hold_sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHTf hold_sense hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The sense node and the trip hold each other until the next clear, so they are the hold's
-* latch; two plain inverters give its output a clean edge.
 XMHUp hold_set_n hold_trip VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHUn hold_set_n hold_trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHVp hold_done hold_set_n VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

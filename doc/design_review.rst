@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R17
      - A restart frees a pin abruptly while the precharge rings through both switches, and a DONE that follows is an END with no event.
      - high
-     - Not built yet: the 2 to 4 ms hold of both switches after a restart. A DONE cannot come outside an event any more (R20), and the sequencer ignores an END that ends no fire.
-     - Pending (``restart_hold``, ``restart_bench``).
+     - After a restart both switches stay on for 2.3 to 3.5 ms, timed by a bias unit into a gate capacitor against a VSS-referred drop across the bias's own poly, and END stays high through it; the free pin is then released through the slow path. A DONE cannot come outside an event any more (R20), and the sequencer ignores an END that ends no fire.
+     - ``drive`` bench at 2.7 and 4.5 V (rows ``drive_restart_hold*``, ``drive_restart_release``); the sweep is pending (``restart_bench``).
    * - R18
      - A wrong-half restart pulls the pin onto its junction near -0.6 V for up to 10 us.
      - medium
@@ -145,13 +145,13 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R26
      - A restart hold of 2 to 4 ms shorts C_PZT through L_H, so a drive that starts during it gives low first peaks.
      - high
-     - The harvest drive starts 5 ms into the run, and the bench fails if lh_drv's hold is still on then. The hold also keeps END high, so no event can fire while both switches are held.
+     - The harvest drive starts 5.6 ms into the run, and the bench fails if lh_drv's hold is still on then. The hold also keeps END high, so no event can fire while both switches are held.
      - Both harvest benches (``hold_end_ms`` printed, the run fails if the hold outlasts the drive's start); ``drive`` bench rows on the hold length.
    * - R27
      - The restart and interlock cases are about 70 whole-chip runs, 200 to 290 CPU minutes at a harvest run's cost.
      - high
-     - The full sweeps are make targets with their results in doc/sweeps.md; CI keeps the worst case of each as a short run. One CPU table covers every bench of CI.
-     - doc/sweeps.md, doc/cpu.md.
+     - The full sweeps are make targets (``make sweeps``). They have not been run yet, so doc/sweeps.md and the short CI runs of their worst cases do not exist. One CPU table covers every bench of CI.
+     - Pending (``restart_bench``, ``interlock_bench``, ``sweep_rows``); doc/cpu.md.
    * - R28
      - A separate 1.8 V run with held inputs could not put the mapped netlist through an event, and the END race (END clocks POL while it clears FIRE) was settled only by Icarus.
      - high
@@ -191,4 +191,4 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high
      - lh_power carries the PDK's vertical PNP under each PMOS drain, scaled to the drain area (11 emitters of 11.56 um2 each), so the harvest figures include the substrate loss.
-     - ``harvest_1v2`` and ``harvest_0v35`` (rows ``net_energy_low``, ``efficiency``), which give no figure yet (pending).
+     - ``harvest_1v2`` and ``harvest_0v35`` (rows ``net_energy_low``, ``efficiency``).

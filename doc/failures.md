@@ -180,8 +180,14 @@ In the CI run of dfcba25 the quiescent row read 627.8 nA against 40 nA, and the 
 
 ## Restart hold too long at slow and 4.5 V
 
-With the harvest drive starting at 5.0 ms, the 0.35 V runs at slow and 4.5 V with mismatch (`signoff sim signoff/leeharv.toml harvest_0v35 --corner slow --samples 8` at bc0f57c) showed the restart hold ending between 4.35 and 5.25 ms (3.65 to 4.55 ms after SN_HOLD fell), against 4.3 to 4.45 ms at 2.7 V. On seed 1 the hold was still on when the drive started, and the bench stopped on its own check. On seed 5 the hold ended at 5.25 ms, after the drive had started, and the restart event fired 6 us later; on seed 7 it ended at 4.98 ms and the restart event fired at 5.26 ms. Both fired with the transducer at about 1 mV, so there was no event at the first peak and the bench stopped on its measure. On seed 6 the hold ended at 4.44 ms and PK never fell, at the first peak or later: the crossed decision was not made at all (not traced further). The hold of lh_drv grows with the battery voltage, and the drive bench ran only at each corner's own supply (2.7 V at slow), where it read 3.51 ms. The harvest benches now start the drive at 5.6 ms, and the restart hold row runs at 2.7 and 4.5 V. The hold itself is not yet independent of the battery (signoff/pending).
+With the harvest drive starting at 5.0 ms, the 0.35 V runs at slow and 4.5 V with mismatch (`signoff sim signoff/leeharv.toml harvest_0v35 --corner slow --samples 8` at bc0f57c) showed the restart hold ending between 4.35 and 5.25 ms (3.65 to 4.55 ms after SN_HOLD fell), against 4.3 to 4.45 ms at 2.7 V. On seed 1 the hold was still on when the drive started, and the bench stopped on its own check. On seed 5 the hold ended at 5.25 ms, after the drive had started, and the restart event fired 6 us later; on seed 7 it ended at 4.98 ms and the restart event fired at 5.26 ms. Both fired with the transducer at about 1 mV, so there was no event at the first peak and the bench stopped on its measure. On seed 6 the hold ended at 4.44 ms and PK never fell, at the first peak or later: the crossed decision was not made at all (not traced further). The hold of lh_drv grows with the battery voltage, and the drive bench ran only at each corner's own supply (2.7 V at slow), where it read 3.51 ms. The harvest benches now start the drive at 5.6 ms, and the restart hold row runs at 2.7 and 4.5 V. There it read 1.78 ms at fast and 2.7 V and 4.20 ms at slow and 4.5 V, against 2 to 4 ms, because the hold's ramp was timed against the battery less a PMOS threshold. The ramp now charges a PMOS gate capacitor and is compared with the drop of 24 bias units across one resistor of the bias's own poly, referred to VSS, so the length follows the resistor and the gate oxide and not the battery: 2.30 to 3.51 ms over slow, tt and fast at 2.7 and 4.5 V (drive bench, `signoff sim signoff/leeharv.toml drive --corner C --at vdd=2.7,4.5` at 5680b20). A chain of resistor segments failed first: with no current flowing after the hold, an inner node settled at 13.7 kV, where the poly's voltage coefficient makes its resistance negative, and drew 0.69 mA at slow and 4.5 V; one instance with a clamp to VSS cured it.
+
+The peak bench, run at slow and 4.5 V on the same eight seeds (`signoff sim signoff/leeharv.toml peak --corner slow --at vdd=4.5 --samples 8` at 56f67d2), decides the restart 0.10 to 0.23 ms after the peak on every seed, because its pin is held at exactly 0 V until the drive starts. In copies of its restart case with a decaying 25 kHz ring added on the pin before the drive, a 30 mV ring fired seeds 5 and 7 early at 4.5 V, 43 us after the ring began, and none at 2.7 V; at 50 mV every seed fired at 4.5 V. At 4.5 V CP_PK's first stage runs on about half as much bias again (15.6 nA against 10.2 nA at slow), so it follows lobes that it averages away at 2.7 V, and the clamp that holds its output near the trip point during a restart leaves only 115 to 135 mV of margin. Whether the whole chip puts such a ring on the free pin as the hold ends is not traced yet, and the missing decision of seed 6 is not explained by the block bench.
 
 ## PZT node network thrown below ground within one step
 
 In the same slow 4.5 V run without mismatch, the first event came 0.19 ms after the first peak and delivered, and LX was then held with PZT free. At 11.2652 ms, after a 34.6 us step and three cuts of the step to 68 ns, ngspice accepted a point at which PZT and the inductor's far end had both moved 0.58 V down together, the sense and copy nodes of lh_peak's RC copy 0.85 to 0.88 V down, and the inductor current from 0 to 20 uA. No input or logic signal changed there, and the charge on the copy's 9 pF of MIM had no path to move in 68 ns. The copy network, res_xhigh_po to VSS, then stayed at -0.88 V, pulled PZT through the sense switch to the body-diode clamp at -0.566 V and held it there, so the later peaks read 0.567 V and the bench stopped on its 2 % check. The trace was repeated by running the bench's own deck again with more nodes written, under the run's start-up file; without that file (ngspice's default behaviour, not the kit's `hsa`) the same deck took another path. The kit's res_xhigh_po model is used outside its range once a node of the copy falls below VSS (see "res_xhigh_po and the first attempt at the operating point"). Not mended yet: the 0.35 V rows at slow and 4.5 V stay in signoff/pending where it recurs.
+
+## Restart event at the end of the new restart hold
+
+With the restart hold timed against a threshold referred to VSS, every harvest run at fast (1.2 V at 3.6 V, 0.35 V at 2.7 and 4.5 V) failed (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast` and the same for harvest_0v35, at 5680b20). The hold ended at 2.766 ms, LX was released through the slow path and moved by less than 50 uV, and PK fell 15 us later with no drive yet, so the restart event fired at 2.78 ms and the first peak found the chip in the wrong half. The same deck run to 3.4 ms with the previous lh_drv in its place (hold ending at 2.55 ms) gave no event. The crossed restart decision therefore sits at its trip point as the hold ends, and the new hold's end tips it at fast; it is the restart event before any vibration seen at tt before the hold existed. At tt and slow, and on the eight slow seeds at 2.7 and 4.5 V, every run decided at the first peak (0.03 to 0.25 ms after it). Not mended yet: the fast rows stay in signoff/pending.

@@ -30,8 +30,8 @@ PERIOD_S = 10e-3
 CPZT = 20e-9
 RESET_AT_S = 0.3e-3
 # The restart hold keeps both switches on after BIAS_OK and RESET_N, and the drive must start
-# after it. At slow and 4.5 V it ended between 4.35 and 5.25 ms on the slow seeds, so the drive
-# starts at 5.6 ms, as in the drive bench.
+# after it. It now ends 2.7 to 4.7 ms into the run at every corner and on the slow seeds; the drive starts at
+# 5.6 ms, as in the drive bench, which the hold's earlier design needed at slow and 4.5 V.
 TSHIFT_S = 5.6e-3
 FIRST_PEAK_S = TSHIFT_S + PERIOD_S / 2
 SIZING_AT_S = FIRST_PEAK_S + 0.8e-3

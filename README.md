@@ -21,7 +21,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 
 ## Results
 
-The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. A row whose bench contains lh_dcmp says so in its status ("extracted"), and the efficiency and reverse-charge rows are judged that way. Rows that are not met are listed, with their reasons, in signoff/pending.
+The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. signoff marks a figure "on the schematic" while any cell of its bench runs from a schematic, and its notes name those cells; lh_dcmp is never among them, so the efficiency and reverse-charge rows are judged on the extracted comparators. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
 Run: `signoff run signoff/leeharv.toml` on commit 4741962, verdict OPEN.
@@ -132,4 +132,4 @@ lh_dcmp is drawn by layout/lh_dcmp.tcl, a Magic script that places every device 
 | sweeps/ | the configuration, script and summary of the restart and interlock sweeps |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the sequencer testbench and the planted faults |
-| doc/ | the design review, the design failures met so far, the crossings, the energy budget as measured, the recorded attempts on rows out of reach, the CPU of the CI run and the picture of lh_dcmp |
+| doc/ | the design review, the design failures met so far, the crossings, the energy budget as measured, the recorded attempts on rows out of reach and the picture of lh_dcmp |

@@ -191,3 +191,7 @@ In the same slow 4.5 V run without mismatch, the first event came 0.19 ms after 
 ## Restart event at the end of the new restart hold
 
 With the restart hold timed against a threshold referred to VSS, every harvest run at fast (1.2 V at 3.6 V, 0.35 V at 2.7 and 4.5 V) failed (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast` and the same for harvest_0v35, at 5680b20). The hold ended at 2.766 ms, LX was released through the slow path and moved by less than 50 uV, and PK fell 15 us later with no drive yet, so the restart event fired at 2.78 ms and the first peak found the chip in the wrong half. The same deck run to 3.4 ms with the previous lh_drv in its place (hold ending at 2.55 ms) gave no event. The crossed restart decision therefore sits at its trip point as the hold ends, and the new hold's end tips it at fast; it is the restart event before any vibration seen at tt before the hold existed. At tt and slow, and on the eight slow seeds at 2.7 and 4.5 V, every run decided at the first peak (0.03 to 0.25 ms after it). Not mended yet: the fast rows stay in signoff/pending.
+
+## Comparator turn-on slowed by the drawn wiring
+
+With both comparators run from the extracted lh_dcmp, the dcmp bench at slow turned the diode switch on 82.2 to 87.5 ns after its node passed the battery, against 50 ns (CI run of 48ed7d6); the schematic gave at most 26.4 ns there (CI run of 4741962), and tt and fast stay within 44.5 ns. The cell's own sign-off configuration judged only the off decision, so this was first seen in the whole CI run. Not mended yet (signoff/pending): the nodes between the comparator and the gate driver carry the channel tracks' capacitance, and the driver's first stages need sizing for it at slow.

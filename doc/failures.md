@@ -194,4 +194,4 @@ With the restart hold timed against a threshold referred to VSS, every harvest r
 
 ## Comparator turn-on slowed by the drawn wiring
 
-With both comparators run from the extracted lh_dcmp, the dcmp bench at slow turned the diode switch on 82.2 to 87.5 ns after its node passed the battery, against 50 ns (CI run of 48ed7d6); the schematic gave at most 26.4 ns there (CI run of 4741962), and tt and fast stay within 44.5 ns. The cell's own sign-off configuration judged only the off decision, so this was first seen in the whole CI run. Not mended yet (signoff/pending): the nodes between the comparator and the gate driver carry the channel tracks' capacitance, and the driver's first stages need sizing for it at slow.
+With both comparators run from the extracted lh_dcmp, the dcmp bench at slow turned the diode switch on 82.2 to 87.5 ns after its node passed the battery, against 50 ns (CI run of 48ed7d6); the schematic gave at most 26.4 ns there (CI run of 4741962), and tt and fast stay within 44.5 ns. The cell's own sign-off configuration judged only the off decision, so this was first seen in the whole CI run. Not traced or mended yet (signoff/pending); the wiring capacitance on the nodes between the comparator and its gate driver is the first suspect.

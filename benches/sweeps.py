@@ -30,6 +30,7 @@ TRIM_CODES = {"tt": 7, "slow": 2, "fast": 13}
 DRIVE_AT_S = {"tt": 4.0e-3, "slow": 5.0e-3, "fast": 3.5e-3}
 FLAG_RATE = 1e5
 SEEN_CAP = 1e-9
+SEEN_LEAK_OHM = 1e10
 NODES = ["v(pzt)", "v(lx)", "v(lx_esr)", "v(xdcr)", "v(test_out)", "i(vbatp)", "i(vbat)",
          "v(xchip.s1_hold)", "v(xchip.xdrive.restart_hold)", "v(reset_n)", "v(test_fire)",
          "v(xchip.bias_ok_h)", "v(xchip.os)", "v(xchip.end_h)"]
@@ -77,11 +78,14 @@ def trigger_sources(count, node, level):
     """A flag that rises once the one-shot has pulsed count times and node has then passed level.
 
     The one-shot's pulses charge a bench capacitor at 0.1 V a microsecond, so each adds about
-    1 V. The step time is a DC source that the run sets when it stops on the flag.
+    1 V. The capacitor has 10 Gohm to ground (10 s, so it keeps its count), because a node
+    with no DC path makes the operating point singular and the run then falls back to a
+    transient one. The step time is a DC source that the run sets when it stops on the flag.
     """
     return [
         f"Bseen 0 seen I = (v(test_out) > 0.9) ? {FLAG_RATE * SEEN_CAP:g} : 0",
         f"Cseen seen 0 {SEEN_CAP:g}",
+        f"Rseen seen 0 {SEEN_LEAK_OHM:g}",
         f"Btrigger trigger 0 V = (v(seen) > {count - 0.5:g} && v({node}) {level}) ? 1 : 0",
         "Vstep_at step_at 0 dc 1",
     ]

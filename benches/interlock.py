@@ -7,6 +7,11 @@ forced low; timing 0 for 0.5 us into the delivery, 1 to 3 for 0, 30 and 60 ns af
 event 0 for the first (positive) event and 1 for the second (negative) one. The signal stays
 asserted once stepped. The figures compare the largest VBATP current after the step with the
 largest inductor current there, which the diode alone would carry.
+
+The window of vbatp_peak_ma opens 1 us before OS falls, so it also holds the discharge of LX
+into VBATP when DN turns on late. vbatp_after_step_ma opens at the step instead, and
+vbatp_out_peak_ma is the largest current drawn out of the battery, which a short through DN
+and SN would show.
 """
 import pathlib
 import resource
@@ -57,6 +62,7 @@ def figures(vectors, step, trigger):
     if time[-1] < step + AFTER_S:
         raise sweeps.RunError(f"the run ends {(time[-1] - step) * 1e6:.1f} us after the step")
     battery = numpy.abs(vectors["i(vbatp)"][inside])
+    after = (time >= step) & (time <= step + AFTER_S)
     inductor = numpy.abs(sweeps.inductor_current(vectors)[inside])
     backward = sweeps.harvest_figures.integrate(time, numpy.maximum(-vectors["i(vbatp)"], 0), falls[-1] - 1e-6,
                                                 step + AFTER_S)
@@ -66,6 +72,8 @@ def figures(vectors, step, trigger):
         "inductor_peak_ma": float(inductor.max()) * 1e3,
         "vbatp_over_inductor": float(battery.max() / inductor.max()),
         "reverse_nc": backward * 1e9,
+        "vbatp_after_step_ma": float(numpy.abs(vectors["i(vbatp)"][after]).max()) * 1e3,
+        "vbatp_out_peak_ma": float(numpy.maximum(-vectors["i(vbatp)"][inside], 0).max()) * 1e3,
         "min_pzt_v": sweeps.lowest(vectors, "v(pzt)", step),
         "min_lx_v": sweeps.lowest(vectors, "v(lx)", step),
     }

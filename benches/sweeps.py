@@ -100,14 +100,19 @@ def bias_force(expression):
 
 
 def triggered_control(stop_s, delay_s, name="sweep"):
-    """Runs until the flag, puts the step delay_s after that moment, and goes on to stop_s."""
+    """Runs until the flag, puts the step delay_s after that moment, and goes on to stop_s.
+
+    $& writes a vector with six digits, 50 ns at 15 ms, so the step time goes to alter as a
+    vector and the trigger time is printed with twelve.
+    """
     return [
+        "set numdgt=12",
         "stop when v(trigger) > 0.5",
         f"tran 100n {stop_s:.9g} 0 {MAX_STEP_S:g}",
         "let trigger_time = time[length(time) - 1]",
         f"let step_time = trigger_time + {delay_s:.9g}",
-        "echo \"trigger_time = $&trigger_time\"",
-        "alter vstep_at dc = $&step_time",
+        "print trigger_time",
+        "alter vstep_at dc = step_time",
         "delete all",
         "resume",
         f"wrdata {name}.txt " + " ".join(NODES),

@@ -62,11 +62,11 @@ XMINO fold_o in_o tail VBAT sky130_fd_pr__pfet_g5v0d10v5 W=18 L=20 ad=5.22 as=5.
 * load
 * The threshold is n Ut ln(units on fold_o / units on fold_d): 22.5 / 19 (6.5 mV) while ARMED is
 * low, restart included, and 20.5 / 19 (2.7 mV) while it is high, so PK is high at equal inputs
-* in both, and in restart too, where the inputs are crossed and the clamp below shifts the
-* balance. Crossed, that threshold makes the decision late, about 0.4 ms after the copy crosses
-* the pin, which itself happens tau after the peak. Once the sensed pin has risen, five more diode
-* units make it 22.5 / 24 (2 mV early), as in a normal fire. In the wrong half the pin never
-* rises, so there the decision waits for the pin to fall 6.5 mV below its copy.
+* in both, and in restart too, where the inputs are crossed. Crossed, that threshold makes the
+* decision late, about 0.4 ms after the copy crosses the pin, which itself happens tau after the
+* peak. Once the sensed pin has risen, five more diode units make it 22.5 / 24 (2 mV early), as
+* in a normal fire. In the wrong half the pin never rises, so there the decision waits for the
+* pin to fall 6.5 mV below its copy.
 XND1 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND3 fold_d fold_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,8 +120,11 @@ XNSD fold_o ARMED fold_o VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218
 * restart clamp
 * In restart the falling crossing starts with fold_o far below fold_d. The native diode lets it
 * recover in time at slow. It is switched out otherwise, because at fast it lowers the gain.
+* The switch follows risen, not RESTART. With the pin at rest the clamp held fold_o only 12 to
+* 19 mV below its trip point at fast, and the bias dip at the end of the restart hold or a 30 mV
+* ring on the pin fired the crossed decision. Until the pin has risen, fold_o sits near VSS.
 XNC fold_d fold_d clamp VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCS clamp RESTART fold_o VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCS clamp risen fold_o VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage, fold_o against fold_d, 2.5 nA
 XP2T1 tail2 IBP VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 lh_peak over one transducer half-cycle, with lh_bias
 
 .param rs=1 restart_on=0 sel_lx=1 wave_vp=0.35 wave_f=100 step_v=0 fall=1 wave_sign=1
-.param wave_t0=2m vbat_set={vdd}
+.param wave_t0=2m vbat_set={vdd} ring_v=0 ring_t0=2m bias_dip=0
 
 .option method=gear
 * Gear integration: trapezoidal ringing on the stiff ARMED node otherwise shows up as tens of nA on VBAT.
@@ -13,12 +13,16 @@ Vq vbat vbat_cells 0
 Vaon aon 0 {vdd_aon}
 
 Xbias ibp bias_ok vbat_cells 0 lh_bias
+* As the restart hold ended, IBP dipped by about 9 mV and recovered over some 50 us on the whole
+* chip at fast. Here 1 nA drawn for 30 us dips it by about 20 mV, twice that.
+Idip ibp 0 pulse(0 {bias_dip} {ring_t0} 1u 1u 30u 1)
 Xpeak pzt lx sel armed restart ibp pk vbat_cells 0 lh_peak rscale={rs}
 
 * half-cycle of the transducer, (Vpeak/2)(1 - cos wt), or a step for the copy's time constant
 * After the first peak of a restart the harvest drive loses its first-half boost, so the pin
 * falls back with a smaller swing: fall < 1 scales the cosine after the peak.
-Bwave drive 0 V = time < {wave_t0} ? 0 : {step_v} > 0 ? {step_v}*min((time - {wave_t0})/1u, 1) : time < {wave_t0 + 0.5/wave_f} ? {wave_sign*wave_vp}/2*(1 - cos(2*3.14159265359*{wave_f}*(time - {wave_t0}))) : {wave_sign*wave_vp} - {fall*wave_sign*wave_vp}/2*(1 - cos(2*3.14159265359*{wave_f}*(time - {wave_t0} - 0.5/wave_f)))
+* The ring is that of L_H and C_PZT (25 kHz, Q near 60) left on a pin as the restart hold ends.
+Bwave drive 0 V = (time < {wave_t0} ? 0 : {step_v} > 0 ? {step_v}*min((time - {wave_t0})/1u, 1) : time < {wave_t0 + 0.5/wave_f} ? {wave_sign*wave_vp}/2*(1 - cos(2*3.14159265359*{wave_f}*(time - {wave_t0}))) : {wave_sign*wave_vp} - {fall*wave_sign*wave_vp}/2*(1 - cos(2*3.14159265359*{wave_f}*(time - {wave_t0} - 0.5/wave_f)))) + (time < {ring_t0} ? 0 : {ring_v}*exp(-(time - {ring_t0})/0.76m)*sin(2*3.14159265359*25k*(time - {ring_t0})))
 Vpick pick 0 {sel_lx}
 Blx drive_lx 0 V = v(pick)*v(drive)
 Bpzt drive_pzt 0 V = (1 - v(pick))*v(drive)
@@ -169,6 +173,36 @@ meas tran t_drop when v(pk)=$&half fall=1 from=2m
 meas tran v_drop find v(xpeak.sense) at=t_drop
 let restart_wrong_mv = v_drop*1e3
 echo "restart_wrong_mv = $&restart_wrong_mv"
+
+* restart with the pin at rest, at 2.7 and 4.5 V: a bias dip as at the end of the restart hold,
+* with a decaying 30 mV ring on the pin from the same moment. PK must stay high, and
+* restart_rest_fires counts its falls after the first millisecond.
+alterparam wave_t0=10m
+alterparam wave_sign=1
+alterparam bias_dip=1n
+alterparam ring_v=30m
+setplot const
+let rest_fires = vector(2)
+let k = 0
+foreach vb 2.7 4.5
+  alterparam vbat_set=$vb
+  reset
+  tran 2u 3.2m 0 2u
+  let half = $vb/2
+  let high = v(pk) gt half
+  let points = length(high)
+  let before = high[0,points - 2]
+  let after = high[1,points - 1]
+  let late = time[1,points - 1] gt 1m
+  let falls = ((before - after) gt 0.5)*late
+  let rest_fires[k] = mean(falls)*(points - 1)
+  let k = k + 1
+end
+let restart_rest_fires = rest_fires[0] + rest_fires[1]
+echo "restart_rest_fires = $&restart_rest_fires"
+alterparam wave_t0=2m
+alterparam bias_dip=0
+alterparam ring_v=0
 
 * battery energy of each crossing of a nominal half, at 2.7 and 4.5 V: the charge within
 * 50 us of the edge less the mean current of the 50 us on either side

@@ -1,6 +1,6 @@
-lh_dcmp alone: trip current with a forced current ramp into LX
+lh_dcmp alone: trip current and on delay with a forced current into LX
 
-.param slope=1.35e3 ipeak=1.2m t0=6u
+.param slope=1.35e3 ipeak=1.2m t0=6u tg={t0-40n} rg=100
 .param tend={t0+20n+(ipeak+0.3m)/slope}
 
 * battery through 1 ohm, ramped
@@ -12,8 +12,8 @@ Rbat vsup vbat 1
 * end of energizing
 Vhold hold_s 0 pwl(0 {vdd} 4u {vdd} 4.02u 0)
 Rhold hold_s hold 1k
-Vgsn gsn_s 0 pwl(0 {vdd} {t0-40n} {vdd} {t0-20n} 0)
-Rgsn gsn_s g_sn 100
+Vgsn gsn_s 0 pwl(0 {vdd} {tg} {vdd} {tg+20n} 0)
+Rgsn gsn_s g_sn {rg}
 * FIRE from before the low side opens to the end of the run
 Vfire fire 0 pwl(0 0 4.5u 0 4.505u {vdd})
 
@@ -45,5 +45,18 @@ let vh = v(vbat)[length(v(vbat))-1]/2
 meas tran toff when v(g_d)=vh rise=1 td=6.02u
 let trip_ma_2p25 = (1.2m - 2.25e3*(toff - 6.02u))*1e3
 echo "trip_ma_2p25 = $&trip_ma_2p25"
+
+* on delay: the current is already flowing in SN when the low side opens through 5 kohm, as at
+* the end of energizing, and LX flies up onto the body diode
+alterparam tg=6.03u
+alterparam rg=5k
+reset
+tran 0.5n 6.3u
+let vh = v(vbat)[length(v(vbat))-1]/2
+let over = v(lx) - v(vbatp)
+meas tran tcross when over=0 rise=1 td=6.02u
+meas tran ton when v(g_d)=vh fall=1 td=6.02u
+let on_delay_ns = (ton - tcross)*1e9
+echo "on_delay_ns = $&on_delay_ns"
 .endc
 .end

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A restart in the wrong half could leave the harvester stuck, with no diode ever waking.
      - high
      - The one-shot's second threshold WIN ends an event in which no diode conducted, and the sequencer swaps on it as on DONE.
-     - The sequencer testbench (an event that gets WIN and no DONE). The restart bench at eight drive phases is not built yet (pending).
+     - The sequencer testbench (an event that gets WIN and no DONE). The restart sweep at eight drive phases is built; at slow only case 2 (release at 90 degrees) has run, delivering within 0.78 periods (doc/sweeps.md), and the rest is pending (``restart_bench``).
    * - R5
      - A drive of w C Vpeak / 2 gave 1.5 V peaks for 1.2 V, because each delivery precharges C_PZT by about Vpeak^2 / 2 VBAT.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - Reset, TEST_FIRE or a loss of bias in mid-delivery turned the low-side switch on while its diode conducted, shorting VBATP at about 0.24 A.
      - high
      - A low-side switch turns on only while the diode on its own node is off (interlock in lh_drv).
-     - ``drive`` bench (row ``drive_interlock``). The whole-chip run with the three events 0.5 us into a delivery is not built yet (pending).
+     - ``drive`` bench (row ``drive_interlock``). The interlock sweep's six cases at slow, with the three signals stepped 0.5 us into each delivery, drew at most 2.9 mA out of the battery for under a nanosecond (doc/sweeps.md); the fast cases are pending (``interlock_bench``).
    * - R7
      - After its early trip the body diode lifts the node above VBAT again, which re-woke the comparator and let reverse current build for a whole off delay.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A restart released at the start of the wrong half held a pin below ground for up to a half-cycle.
      - medium
      - A fourth flop, RESTART, set on every restart and cleared by the first END. While it is set, lh_peak crosses CP_PK's inputs and the sequencer fires on the first fall of PK.
-     - The first event of every harvest run is a restart event; the sequencer testbench. The wrong-half release at slow is not built yet (pending).
+     - The first event of every harvest run is a restart event; the sequencer testbench. In the restart sweep at slow the hold ending in the wrong half (case 16) delivered within 0.88 periods (doc/sweeps.md); the other cases and fast are not run yet (pending).
    * - R11a
      - With RESTART the pin still goes 10 to 50 mV below ground once per restart.
      - note
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - One PK bounce after arming fired an event far from the peak, and some parts had PK low at equal inputs.
      - high
      - CP_PK's threshold follows ARMED, about 6 mV disarmed and 2 mV armed, so a bounce needs 4 mV of noise and PK is high at equal inputs.
-     - ``peak`` bench thresholds at every corner and on eight slow seeds (row ``peak_armed_threshold``); the sequencer testbench with 3 mV peak-to-peak bursts of noise on CP_PK. The harvest run with a seeded noise source is not built yet (pending).
+     - ``peak`` bench thresholds at every corner and on eight slow seeds (row ``peak_armed_threshold``); the sequencer testbench with 3 mV peak-to-peak bursts of noise on CP_PK. The harvest run with a seeded noise source of CP_PK's own input noise is built but exceeds the bench's time limit, so it is not in CI (pending, ``noise_run``).
    * - R13
      - WIN reached only lh_drv, so an event that no diode delivered left FIRE high and the chip never fired again.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - The interlock worked one way only: a reset just after OS turned SN on, and DN then turned on into it.
      - medium
      - The interlock is mutual: lh_dcmp turns its PMOS on only while the low-side gate of its node is low.
-     - ``dcmp`` bench; the whole-chip run with reset, BIAS_OK and TEST_FIRE stepped 0 to 60 ns after OS falls is not built yet (pending).
+     - ``dcmp`` bench; the interlock sweep's cases 0 to 60 ns after OS falls are built but run only at fast, which is not run yet (pending, ``interlock_bench``).
    * - R15
      - With the old held switch opened abruptly after the new one clamps, 0.09 to 0.15 mA is still flowing in L_H, and the released pin rings with its own few pF from above VBAT down onto its junction. The first whole-chip run threw PZT to 4.3 V after its first event and fired no later peak.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A restart frees a pin abruptly while the precharge rings through both switches, and a DONE that follows is an END with no event.
      - high
      - After a restart both switches stay on for 2.3 to 3.5 ms, timed by a bias unit into a gate capacitor against a VSS-referred drop across the bias's own poly, and END stays high through it; the free pin is then released through the slow path. A DONE cannot come outside an event any more (R20), and the sequencer ignores an END that ends no fire.
-     - ``drive`` bench at 2.7 and 4.5 V (rows ``drive_restart_hold*``, ``drive_restart_release``); the sweep is pending (``restart_bench``).
+     - ``drive`` bench at 2.7 and 4.5 V (rows ``drive_restart_hold*``, ``drive_restart_release``); the restart sweep's 20 us reset inside a release (case 19 at slow) delivered normally from its third peak (doc/sweeps.md), and the rest of the sweep is pending (``restart_bench``).
    * - R18
      - A wrong-half restart pulls the pin onto its junction near -0.6 V for up to 10 us.
      - medium
@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R27
      - The restart and interlock cases are about 70 whole-chip runs, 200 to 290 CPU minutes at a harvest run's cost.
      - high
-     - The full sweeps are make targets (``make sweeps``). They have not been run yet, so doc/sweeps.md and the short CI runs of their worst cases do not exist. One CPU table covers every bench of CI.
+     - The full sweeps are make targets (``make sweeps``). The six interlock cases at slow and three of the 21 restart cases at slow have run and are recorded in doc/sweeps.md; the rest, and the short CI runs of their worst cases, do not exist yet. One CPU table covers every bench of CI.
      - Pending (``restart_bench``, ``interlock_bench``, ``sweep_rows``); doc/cpu.md.
    * - R28
      - A separate 1.8 V run with held inputs could not put the mapped netlist through an event, and the END race (END clocks POL while it clears FIRE) was settled only by Icarus.
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - The restart events came 0.43 to 0.56 ms after the first peak.
      - high
      - Once the sensed pin has risen about 75 mV, a detector powered only during RESTART adds diode units to CP_PK's load, which makes the crossed threshold about 2 mV early, as in a normal fire. In the wrong half the pin never rises, and the late threshold stays.
-     - Rows ``peak_restart_delay*`` (both tau ends, slow seeds) and ``harvest_restart_delay``.
+     - Rows ``peak_restart_delay*`` (both tau ends, slow seeds) and ``harvest_restart_delay``. The restart clamp that speeds the crossed decision acts only once the pin has risen, because switched by RESTART it held the decision 12 to 19 mV from its trip point at rest and fired at the end of the restart hold at fast (rows ``peak_restart_rest*``).
    * - S2
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high

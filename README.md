@@ -121,7 +121,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
 | `make crossings` | each cell's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make layout` | draws lh_dcmp with Magic from the PDK's device generators (build/layout/lh_dcmp.gds); `make layout-check` runs its DRC and LVS, `make layout-extract` its extraction and `make layout-image` writes doc/lh_dcmp.png |
-| `make sweeps` | the restart and interlock sweeps of the design review on the whole chip, outside CI (not run yet, see signoff/pending) |
+| `make sweeps` | the restart and interlock sweeps of the design review on the whole chip, outside CI (run in part, at slow only: doc/sweeps.md and signoff/pending) |
 
 The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.
 

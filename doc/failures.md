@@ -190,11 +190,11 @@ In the same slow 4.5 V run without mismatch, the first event came 0.19 ms after 
 
 ## Restart event at the end of the new restart hold
 
-With the restart hold timed against a threshold referred to VSS, every harvest run at fast (1.2 V at 3.6 V, 0.35 V at 2.7 and 4.5 V) failed (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast` and the same for harvest_0v35, at 5680b20). The hold ended at 2.766 ms, LX was released through the slow path and moved by less than 50 uV, and PK fell 15 us later with no drive yet, so the restart event fired at 2.78 ms and the first peak found the chip in the wrong half. The same deck run to 3.4 ms with the previous lh_drv in its place (hold ending at 2.55 ms) gave no event. The crossed restart decision therefore sits at its trip point as the hold ends, and the new hold's end tips it at fast; it is the restart event before any vibration seen at tt before the hold existed. At tt and slow, and on the eight slow seeds at 2.7 and 4.5 V, every run decided at the first peak (0.03 to 0.25 ms after it). The deck of that run, cut to 3.2 ms and run again with lh_peak's nodes written (harvest_1v2 at fast, 0da793e), showed the cause. While RESTART was high, the native clamp of CP_PK conducted from fold_d into fold_o and held fold_o only 15 mV below fold_d with the pin at rest (12 mV at 2.7 V and 19 mV at 4.5 V in the peak bench's circuit). As the hold ended, IBP dipped by about 9 mV and recovered over some 50 us. The tail currents rose together, and fold_o, with a few tens of fF, rose faster than fold_d with the gates of its load devices, from 0.436 to 0.465 V against 0.451 to 0.456 V, so PK fell 15 us later. The pin moved by less than 50 uV. The peak bench never met this, because its pin is held at exactly 0 V and nothing steps its IBP. The clamp's switch now follows risen, so the clamp acts only once the sensed pin has risen in the right half. The same deck then held fold_o 328 mV below fold_d at rest and at least 292 mV below it after the hold's end, and harvest_1v2 and harvest_0v35 at fast (2.7 and 4.5 V) completed with the restart decided 0.07 to 0.13 ms after the first peak (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast -j 1` and `harvest_0v35 --corner fast --at vdd=2.7|4.5` at 1b261d8). The peak bench has a case for it: restart_rest_fires counts the falls of PK through a 1 nA, 30 us bias dip and a 30 mV, 25 kHz ring with the pin at rest, at 2.7 and 4.5 V. It read 2 to 38 with the old cell at tt, slow and fast and 0 after, on the slow seeds too.
+With the restart hold timed against a threshold referred to VSS, every harvest run at fast (1.2 V at 3.6 V, 0.35 V at 2.7 and 4.5 V) failed (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast` and the same for harvest_0v35, at 5680b20). The hold ended at 2.766 ms, LX was released through the slow path and moved by less than 50 uV, and PK fell 15 us later with no drive yet, so the restart event fired at 2.78 ms and the first peak found the chip in the wrong half. The same deck run to 3.4 ms with the previous lh_drv in its place (hold ending at 2.55 ms) gave no event. The crossed restart decision therefore sits at its trip point as the hold ends, and the new hold's end tips it at fast; it is the restart event before any vibration seen at tt before the hold existed. At tt and slow, and on the eight slow seeds at 2.7 and 4.5 V, every run decided at the first peak (0.03 to 0.25 ms after it). The deck of that run, cut to 3.2 ms and run again with lh_peak's nodes written (harvest_1v2 at fast, 0da793e), showed the cause. While RESTART was high, the native clamp of CP_PK conducted from fold_d into fold_o and held fold_o only 15 mV below fold_d with the pin at rest (12 mV at 2.7 V and 19 mV at 4.5 V in the peak bench's circuit). As the hold ended, IBP dipped by about 9 mV and recovered over some 50 us. The tail currents rose together, and fold_o, with a few tens of fF, rose faster than fold_d with the gates of its load devices, from 0.436 to 0.465 V against 0.451 to 0.456 V, so PK fell 15 us later. The pin moved by less than 50 uV. The peak bench never met this, because its pin is held at exactly 0 V and nothing steps its IBP. The clamp's switch now follows risen, so the clamp acts only once the sensed pin has risen in the right half. The same deck then held fold_o 328 mV below fold_d at rest and at least 292 mV below it after the hold's end, and harvest_1v2 and harvest_0v35 at fast (2.7 and 4.5 V) completed with the restart decided 0.07 to 0.13 ms after the first peak (`signoff sim signoff/leeharv.toml harvest_1v2 --corner fast -j 1` and `harvest_0v35 --corner fast --at vdd=2.7|4.5` at 83db8be). The peak bench has a case for it: restart_rest_fires counts the falls of PK through a 1 nA, 30 us bias dip and a 30 mV, 25 kHz ring with the pin at rest, at 2.7 and 4.5 V. It read 2 to 38 with the old cell at tt, slow and fast and 0 after, on the slow seeds too.
 
 ## Comparator turn-on slowed by the drawn wiring
 
-With both comparators run from the extracted lh_dcmp, the dcmp bench at slow turned the diode switch on 82.2 to 87.5 ns after its node passed the battery, against 50 ns (CI run of 48ed7d6); the schematic gave at most 26.4 ns there (CI run of 4741962), and tt and fast stay within 44.5 ns. The cell's own sign-off configuration judged only the off decision, so this was first seen in the whole CI run. Not traced or mended yet (signoff/pending); the wiring capacitance on the nodes between the comparator and its gate driver is the first suspect.
+With both comparators run from the extracted lh_dcmp, the dcmp bench at slow turned the diode switch on 82.2 to 87.5 ns after its node passed the battery, against 50 ns (CI run of 48ed7d6); the schematic gave at most 26.4 ns there (CI run of 4741962), and tt and fast stayed within 44.5 ns. The cell's own sign-off configuration judged only the off decision, so this was first seen in the whole CI run. Each node of the on path was timed in the bench's slow deck, run again by hand with the schematic and with the extracted cell. The wire on gl, the buffered G_LS that reaches all four rows (about 350 fF), delayed every turn-on by 16 ns. The wire on bd (27 fF, about as much as XCBD) stretched the 20 ns boost to 46 ns. Weak drivers on cmp_raw, cmp_n, hit_n, boost and run_n added about 15 ns more. The sizes were mended, and the drawing follows them: the gl buffer and the PMOS of its first inverter are wider, XPBD is L=4 instead of 8, and the comparator's output inverters, the HIT set device and the run gate are wider. The on delay is then 39.3 to 44.3 ns at slow with the extracted cell, 11.9 to 22.0 ns at tt and 12.2 to 15.1 ns at fast (`signoff sim signoff/leeharv.toml dcmp --corner C -j 1` at 92084f4). With the schematic alone the boost is now about 10 ns, since its 20 ns relies on the drawn wiring on bd. signoff/lh_dcmp.toml now judges the drawn cell's on delay too (dcmp_on_delay_drawn, from the dcmp_drawn bench).
 
 ## Sweep runs started without an operating point
 
@@ -202,9 +202,13 @@ The first run of the interlock sweep at slow (`signoff sim sweeps/leeharv_sweeps
 
 ## Sweep step times rounded to 50 ns
 
-ngspice's `$&` writes a vector with six digits, about 50 ns at 15 ms, whatever numdgt says. The interlock bench passed its step time to `alter` that way, so the steps landed 514 to 537 ns after OS fell instead of 500 ns, and in case 17 at slow the trigger time read back fell just before the second fall of OS, so the figures came from the first event. The bench now passes the vector itself to `alter` and prints the trigger time with twelve digits, and the steps land within 0.02 ns of 500 ns (same command at 0355e74). The harvest bench sizes its drive through `$&` as well, where six digits of an amplitude are harmless.
+ngspice's `$&` writes a vector with six digits, about 50 ns at 15 ms, whatever numdgt says. The interlock bench passed its step time to `alter` that way, so the steps landed 514 to 537 ns after OS fell instead of 500 ns, and in case 17 at slow the trigger time read back fell just before the second fall of OS, so the figures came from the first event. The bench now passes the vector itself to `alter` and prints the trigger time with twelve digits, and the steps land within 0.02 ns of 500 ns (same command at 05ce483). The harvest bench sizes its drive through `$&` as well, where six digits of an amplitude are harmless.
 
 ## Noise on the free pin near ground multiplied the steps
 
 For the noise run of design review R12, CP_PK's input-referred noise at fast was taken from a noise analysis of lh_peak with lh_bias, armed, with the pin at rest: 56 uV rms over the 0.68 to 4.8 kHz band in which the pin reaches the decision pair (42 to 43 uV at tt and slow). A noise voltage of that size in series with C_PZT, as its Norton current across it, was added to the 0.35 V harvest run. At tt the run passed the bench's 30 minute limit. A copy of its deck cut to 9 ms took 19,312 steps against 8,855 without the noise, and the extra steps all fell within the 0.4 ms after the drive started, while the free pin was still within about 5 mV of ground; once the pin had risen the steps were as without noise. Before the drive, with both switches closed, the noise also kept the 25 kHz ring of L_H and C_PZT going (16,792 steps to 4 ms against 8,748). The noise run is therefore not in the sign-off configuration yet (signoff/pending, noise_run).
+
+## Free pin thrown at the end of the restart hold at slow and 4.5 V
+
+With lh_dcmp's on path resized for the drawn wiring and lh_peak's restart clamp switched by risen, the 0.35 V run at slow and 4.5 V (`signoff sim signoff/leeharv.toml harvest_0v35 --corner slow --at vdd=4.5 --samples 0` at 6b0dc15) had no event at the first peak, and the bench stopped on its measure of the first event. Its deck, run again to 4.6 ms with more nodes written, showed the restart hold ending at 3.763 ms with PZT held and LX released through the slow path, both of LX's switches off (G_D at the battery, G_LS at VSS) and LX at -17 uV. At 3.99043 ms, after a 10.7 us step, ngspice accepted a point at which LX had risen to 0.38 V within 22 ns, and 2.26 V 50 ns later, with VBATP carrying a few uA. LX then crept up to 2.8 V over the next 0.6 ms and followed the transducer from there, 3 V above ground, so the chip saw no peak. The same run with only the lh_peak change (the earlier lh_dcmp) decided at the first peak, but two of its first five slow seeds at 4.5 V had LX thrown onto its junction at -0.566 V at the end of the hold instead; with only the lh_dcmp change, the restart event fired at the end of the hold as it did at fast. Whether an inductor current left in the loop at the release throws the free pin, or the simulator does, is not traced yet. The rows at slow and 4.5 V stay in signoff/pending.
 

@@ -63,7 +63,7 @@ The needs are those of the design review. The first delivery must come within 1.
 
 ## Results at slow
 
-The runs were made from a clone of 6d943ab. The interlock sweep:
+The runs were made from a clone of ab17326. The interlock sweep:
 
 ```
 signoff sim sweeps/leeharv_sweeps.toml interlock --corner slow --at case=0,1,8,9,16,17 -j 2 --out /work/runs/c-interlock-slow
@@ -102,7 +102,7 @@ In case 19 the first event delivers at 10.29 ms, RESET_N goes low at 10.307 ms f
 
 ## Trim code at slow
 
-`signoff sim sweeps/leeharv_sweeps.toml trim --corner slow -j 1 --out /work/runs/c-trim-slow` at 6d943ab printed trim_code = 2 and trim_width_us = 9.7912, the fixed code that the sweeps use at slow. The run took 183 s. The code at fast was not checked.
+`signoff sim sweeps/leeharv_sweeps.toml trim --corner slow -j 1 --out /work/runs/c-trim-slow` at ab17326 printed trim_code = 2 and trim_width_us = 9.7912, the fixed code that the sweeps use at slow. The run took 183 s. The code at fast was not checked.
 
 ## Not run yet
 
@@ -110,4 +110,4 @@ The fast corner was not run. Every whole-chip run at fast currently fires a rest
 
 Of the restart sweep at slow, only cases 2, 16 and 19 were run. Case 12 (TEST_FIRE released at 180 degrees) was started in the same command and stopped unfinished, and cases 0, 1, 3 to 11, 13 to 15, 17, 18 and 20 were not started. Each restart run takes 745 to 1,057 CPU seconds at slow, so the remaining 18 cases need about four hours of CPU.
 
-The restart decision of lh_peak is being changed, so the restart results above describe 6d943ab only and must be run again after that change.
+The restart decision of lh_peak is being changed, so the restart results above describe ab17326 only and must be run again after that change.

@@ -24,25 +24,25 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. signoff marks a figure "on the schematic" while any cell of its bench runs from a schematic, and its notes name those cells; lh_dcmp is never among them, so the efficiency and reverse-charge rows are judged on the extracted comparators. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit 48ed7d6, verdict FAIL.
+Run: `signoff run signoff/leeharv.toml` on commit fefed65, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 22.571 | nJ | tt vdd=3.6 | 22.571 | 22.571 | met on the schematic |
-| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 |  | nJ |  |  |  | not measured |
-| net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 |  | % |  |  |  | not measured |
-| stretch goal at the typical corner, transistors | at least 75 | 79.137 | % | tt vdd=3.6 | 79.137 | 79.137 | met on the schematic (stretch) |
-| net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 |  | nJ |  |  |  | not measured |
-| C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 |  | % |  |  |  | not measured |
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 23.183 | nJ | tt vdd=3.6 | 23.183 | 23.183 | met on the schematic |
+| net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 21.698 | nJ | fast vdd=3.6 | 21.698 | 23.299 | met on the schematic |
+| net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 | 76.597 | % | fast vdd=3.6 | 76.597 | 81.334 | met on the schematic |
+| stretch goal at the typical corner, transistors | at least 75 | 81.285 | % | tt vdd=3.6 | 81.285 | 81.285 | met on the schematic (stretch) |
+| net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 | 0.49483 | nJ | fast vdd=2.7 | 0.49483 | 1.1159 | met on the schematic |
+| C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 | 3.8888 | % | slow vdd=3.6 | 1.012 | 3.8888 | met on the schematic |
 | C_PZT voltage left after energizing, share of its peak, 0.35 V peaks | at most 20 |  | % |  |  |  | not measured |
 | energizing start after each transducer peak, 0.35 V peaks | at most 0.5 |  | ms |  |  |  | not measured |
 | peaks with no energizing start within 0.5 ms, 0.35 V peaks | at most 0 |  |  |  |  |  | not measured |
-| energizing start after each peak, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0.5 | 0.27463 | ms | slow vdd=2.7 sample 4 | 0.16606 | 0.27463 | met on the schematic |
+| energizing start after each peak, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0.5 | 0.33549 | ms | slow vdd=2.7 sample 3 | 0.198 | 0.33549 | met on the schematic |
 | missed peaks, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0 | 0 |  | slow vdd=2.7 sample 1 | 0 | 0 | met on the schematic |
 | charge pulled back from the battery at diode turn-off over forward charge, 0.35 V peaks, extracted comparators | at most 2 |  | % |  |  |  | not measured |
-| reverse charge, 0.35 V peaks, mismatch at slow, 0 C, extracted comparators | at most 2 | 1.2067 | % | slow vdd=4.5 sample 6 | 0.34268 | 1.2067 | met on the schematic |
-| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 18.978 | nA | tt vdd=3.6 | 18.978 | 18.978 | met on the schematic |
-| bias settled after the supply ramp | at most 5 | 0.53045 | ms | slow | 0.30968 | 0.53045 | met on the schematic |
+| reverse charge, 0.35 V peaks, mismatch at slow, 0 C, extracted comparators | at most 2 |  | % |  |  |  | not measured |
+| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 17.146 | nA | tt vdd=3.6 | 17.146 | 17.146 | met on the schematic |
+| bias settled after the supply ramp | at most 5 | 0.52963 | ms | slow | 0.30968 | 0.52963 | met on the schematic |
 | real-number model against transistors, net energy per cycle, 1.2 V peaks, 3.6 V battery | at most 10 |  | % |  |  |  | not measured |
 | self-checking sequencer bench around the model, Icarus | at most 0 |  |  |  |  |  | not measured |
 | sequencer outputs that are unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -51,46 +51,48 @@ Run: `signoff run signoff/leeharv.toml` on commit 48ed7d6, verdict FAIL.
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| lowest PZT voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
-| lowest LX voltage after the first event, 1.2 V peaks | at least -0.1 |  | V |  |  |  | not measured |
+| lowest PZT voltage after the first event, 1.2 V peaks | at least -0.1 | -0.0088499 | V | fast vdd=3.6 | -0.0088499 | -0.0076504 | met on the schematic |
+| lowest LX voltage after the first event, 1.2 V peaks | at least -0.1 | -0.0088548 | V | fast vdd=3.6 | -0.0088548 | -0.007665 | met on the schematic |
 | lowest PZT voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
 | lowest LX voltage after the first event, 0.35 V peaks | at least -0.1 |  | V |  |  |  | not measured |
-| accepted time steps of all ngspice runs of one 1.2 V harvest run (trim and run) | at most 16000 |  |  |  |  |  | not measured |
+| accepted time steps of all ngspice runs of one 1.2 V harvest run (trim and run) | at most 16000 | 39122 |  | slow vdd=3.6 | 35013 | 39122 | missed on the schematic |
 | accepted time steps of all ngspice runs of one 0.35 V harvest run (trim, run and sequencer replay) | at most 16000 |  |  |  |  |  | not measured |
 | energizing start after the first peak after reset, 0.35 V peaks | at most 0.35 |  | ms |  |  |  | not measured |
-| the same, mismatch at slow, 2.7 V | at most 0.35 | 0.25295 | ms | slow vdd=2.7 sample 2 | 0.112 | 0.25295 | met on the schematic |
+| the same, mismatch at slow, 2.7 V | at most 0.35 | 0.33549 | ms | slow vdd=2.7 sample 3 | 0.13151 | 0.33549 | met on the schematic |
 | self-checking sequencer testbench in a behavioural harvester, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | low-side gate fall into lh_power at the end of energizing | at most 20 | 1.1627 | ns | tt | 0.80039 | 1.1627 | met on the schematic |
-| released switch, time per decade of conductance from 1 kohm to 1 Mohm, fastest of three hand-overs with the HOLD changing 0.1, 1 and 5 us into them | at least 1 | 1.207 | us | fast | 1.207 | 1.3437 | met on the schematic |
-| the same, slowest of the three | at most 2 | 1.3513 | us | slow | 1.2167 | 1.3513 | met on the schematic |
-| restart hold: both switches on after a restart, from the fall of SN_HOLD to the hold's end (design review R17), at both ends of the battery range | at least 2, at most 4 | 2.2957 | ms | fast vdd=4.5 | 2.2957 | 3.5131 | met on the schematic |
+| released switch, time per decade of conductance from 1 kohm to 1 Mohm, fastest of three hand-overs with the HOLD changing 0.1, 1 and 5 us into them | at least 1 | 1.2067 | us | fast | 1.2067 | 1.3333 | met on the schematic |
+| the same, slowest of the three | at most 2 | 1.3513 | us | slow | 1.217 | 1.3513 | met on the schematic |
+| restart hold: both switches on after a restart, from the fall of SN_HOLD to the hold's end (design review R17), at both ends of the battery range | at least 2, at most 4 | 2.2959 | ms | fast vdd=4.5 | 2.2959 | 3.5133 | met on the schematic |
 | both gates stay above 90 % of the battery through the restart hold | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | END stays high through the restart hold, so the sequencer waits for it | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| the free pin after the restart hold, time per decade of conductance, through the slow release | at least 1, at most 2 | 1.3027 | us | fast | 1.3027 | 1.5317 | met on the schematic |
+| the free pin after the restart hold, time per decade of conductance, through the slow release | at least 1, at most 2 | 1.3023 | us | fast | 1.3023 | 1.5317 | met on the schematic |
 | S1 stays off while DI conducts, and turns on after | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | S1 and SN on-resistance, gate at the battery | at most 3 | 2.4848 | ohm | slow | 2.1256 | 2.4848 | met on the schematic |
 | S1 and SN on-resistance at the fast corner's 70 C with the battery at 2.7 V, a crossing that 18 fingers missed | at most 3 | 2.8688 | ohm | fast vdd=2.7 | 2.8688 | 2.8688 | met on the schematic |
 | DN and DI on-resistance, gate at ground | at most 20 | 17.57 | ohm | slow | 12.639 | 17.57 | met on the schematic |
 | no ON or DONE during a 10 us energizing pulse with 2 ns low-side edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | gate edges of the diode switch per event (one on, one off) | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| node above the battery to switch on | at most 50 | 87.52 | ns | slow | 16.36 | 87.52 | missed on the schematic |
+| node above the battery to switch on | at most 50 | 44.25 | ns | slow | 11.88 | 44.25 | met on the schematic |
 | DONE rises after the event and clears on HOLD | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | latch, ON or DONE edges of an unpowered comparator with its node free for 5 ms, FIRE low, kicks on VSS, VBAT and the node, long steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| switch current at the off decision, current falling at 2.25 mA/us, before the reversal | at least 0 | 0.1379 | mA | slow | 0.1379 | 0.6993 | met on the schematic |
-| the same, mismatch at slow | at least 0 | 0.092912 | mA | slow sample 5 | 0.092912 | 0.15992 | met on the schematic |
-| PK rise against the peak of a (1 - cos) half at 0.35 V, nominal tau | at least -0.5, at most 0.5 | 0.16077 | ms | slow | -0.009269 | 0.16077 | met on the schematic |
-| the same at tau = 0.136 ms | at least -0.5, at most 0.5 | -0.12402 | ms | tt | -0.12402 | -0.033143 | met on the schematic |
-| the same at tau = 0.274 ms | at least -0.5, at most 0.5 | 0.2095 | ms | fast | 0.1592 | 0.2095 | met on the schematic |
-| PK rise against the peak, mismatch at slow | at least -0.5, at most 0.5 | 0.26512 | ms | slow sample 3 | 0.13271 | 0.26512 | met on the schematic |
-| armed threshold above zero, so PK is high at equal inputs, mismatch at slow | at least 0 | 1.013 | mV | slow sample 3 | 1.013 | 3.4761 | met on the schematic |
+| switch current at the off decision, current falling at 2.25 mA/us, before the reversal | at least 0 | 0.16251 | mA | slow | 0.16251 | 0.69759 | met on the schematic |
+| the same, mismatch at slow | at least 0 | 0.12909 | mA | slow sample 3 | 0.12909 | 0.20126 | met on the schematic |
+| PK rise against the peak of a (1 - cos) half at 0.35 V, nominal tau | at least -0.5, at most 0.5 | 0.16399 | ms | slow | -0.006899 | 0.16399 | met on the schematic |
+| the same at tau = 0.136 ms | at least -0.5, at most 0.5 | -0.12368 | ms | tt | -0.12368 | -0.032108 | met on the schematic |
+| the same at tau = 0.274 ms | at least -0.5, at most 0.5 | 0.20919 | ms | fast | 0.15984 | 0.20919 | met on the schematic |
+| PK rise against the peak, mismatch at slow | at least -0.5, at most 0.5 | 0.26525 | ms | slow sample 3 | 0.13547 | 0.26525 | met on the schematic |
+| armed threshold above zero, so PK is high at equal inputs, mismatch at slow | at least 0 | 1.0206 | mV | slow sample 3 | 1.0206 | 3.4777 | met on the schematic |
 | with RESTART set, PK falls within 0.35 ms of the peak at the nominal and both end taus | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| crossed restart decision against the first peak, nominal tau, the pin falling after the peak at 0.75 of its rise | at least -0.35, at most 0.35 | 0.21405 | ms | slow | -0.082927 | 0.21405 | met on the schematic |
-| the same at tau = 0.136 ms | at least -0.35, at most 0.35 | -0.12293 | ms | fast | -0.12293 | -0.041875 | met on the schematic |
-| the same at tau = 0.274 ms | at least -0.35, at most 0.35 | 0.23708 | ms | slow | 0.16797 | 0.23708 | met on the schematic |
-| restart decision at tau = 0.274 ms, mismatch at slow | at least -0.35, at most 0.35 | 0.28802 | ms | slow sample 6 | 0.14708 | 0.28802 | met on the schematic |
-| restart decision at tau = 0.136 ms, mismatch at slow | at least -0.35, at most 0.35 | -0.21188 | ms | slow sample 3 | -0.21188 | 0.038125 | met on the schematic |
-| restart in the wrong half: PK falls with the sensed pin below ground, and within 100 mV of it, mismatch at slow | at least -100, at most 0 | -12.17 | mV | slow sample 3 | -18.61 | -12.17 | met on the schematic |
-| bias settled after 1 us, 100 us and 10 ms battery ramps and after a 1 ms dip to 1 V, the latest | at most 5 | 0.53045 | ms | slow | 0.30968 | 0.53045 | met on the schematic |
+| crossed restart decision against the first peak, nominal tau, the pin falling after the peak at 0.75 of its rise | at least -0.35, at most 0.35 | 0.21308 | ms | slow | -0.079585 | 0.21308 | met on the schematic |
+| the same at tau = 0.136 ms | at least -0.35, at most 0.35 | -0.12193 | ms | fast | -0.12193 | -0.040875 | met on the schematic |
+| the same at tau = 0.274 ms | at least -0.35, at most 0.35 | 0.23808 | ms | slow | 0.15748 | 0.23808 | met on the schematic |
+| restart decision at tau = 0.274 ms, mismatch at slow | at least -0.35, at most 0.35 | 0.28829 | ms | slow sample 6 | 0.14871 | 0.28829 | met on the schematic |
+| restart decision at tau = 0.136 ms, mismatch at slow | at least -0.35, at most 0.35 | -0.2113 | ms | slow sample 3 | -0.2113 | 0.038085 | met on the schematic |
+| restart in the wrong half: PK falls with the sensed pin below ground, and within 100 mV of it, mismatch at slow | at least -100, at most 0 | -13.449 | mV | slow sample 3 | -21.808 | -13.449 | met on the schematic |
+| with RESTART set and the pin at rest, no fall of PK through a bias dip and a 30 mV ring, at 2.7 and 4.5 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the same, mismatch at slow | at most 0 | 0 |  | slow sample 1 | 0 | 0 | met on the schematic |
+| bias settled after 1 us, 100 us and 10 ms battery ramps and after a 1 ms dip to 1 V, the latest | at most 5 | 0.52963 | ms | slow | 0.30968 | 0.52963 | met on the schematic |
 | 9.93 us inside the trim range with a step of margin at each end | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | largest step between adjacent trim codes | at most 5 | 4.7756 | % | slow | 4.5507 | 4.7756 | met on the schematic |
 | width error over 0 and 70 C and 2.7 and 4.5 V at the code trimmed at 27 C and 3.6 V | at most 5 | 4.0359 | % | fast | 2.1398 | 4.0359 | met on the schematic |

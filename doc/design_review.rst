@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. Later readings added the cases R15 to R34 and S2, the last of them from whole-chip runs. Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases through it by hand. Later readings added the cases R15 to R35 and S2, the last of them from whole-chip runs. Nothing in the review itself was simulated. The table keeps each finding, how serious it is, what the design does about it, and the test or run that covers it now. Where that test is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - high
      - Once the sensed pin has risen about 75 mV, a detector powered only during RESTART adds diode units to CP_PK's load, which makes the crossed threshold about 2 mV early, as in a normal fire. In the wrong half the pin never rises, and the late threshold stays.
      - Rows ``peak_restart_delay*`` (both tau ends, slow seeds) and ``harvest_restart_delay``. The restart clamp that speeds the crossed decision acts only once the pin has risen, because switched by RESTART it held the decision 12 to 19 mV from its trip point at rest and fired at the end of the restart hold at fast (rows ``peak_restart_rest*``).
+   * - R35
+     - A reset, test or loss of bias arriving with END already high left FIRE and ARMED unknown in the RTL view.
+     - low
+     - Both flops take the fall of run_n and the rise of END as clear events.
+     - Row ``sequencer_reset_end_high``.
    * - S2
      - The drain junctions of DN and DI are emitters of vertical PNPs to the substrate, which the MOS models omit, so body-diode current was all credited to the battery.
      - high

@@ -22,7 +22,6 @@ module lh_seq (
 );
 
     logic run_n;
-    logic idle_n;
     logic fire_clock;
     logic polarity;
     logic armed_q;
@@ -30,8 +29,7 @@ module lh_seq (
     logic restart_q;
 
     // run_n low restarts the whole sequence
-    assign run_n  = reset_n & bias_ok & ~test_fire;
-    assign idle_n = run_n & ~end_event;
+    assign run_n = reset_n & bias_ok & ~test_fire;
 
     // Polarity and the restart flag move when FIRE falls, which only an END or a
     // restart can make it do, so a stray END between events changes nothing. They
@@ -45,10 +43,16 @@ module lh_seq (
         if (!run_n) restart_q <= 1'b1;
         else        restart_q <= 1'b0;
 
+    // ARMED and FIRE are held clear while run_n is low or END is high, through one
+    // reset pin each in the cells (run_n & ~END). Both causes are events here,
+    // because END is often high already when a reset, a test or a loss of bias
+    // arrives, and a clear with no edge would leave the flops unknown in simulation.
+
     // armed on the fall of PK, never during an event
-    always_ff @(negedge pk or negedge idle_n)
-        if (!idle_n) armed_q <= 1'b0;
-        else         armed_q <= ~fire_q & ~restart_q;
+    always_ff @(negedge pk or negedge run_n or posedge end_event)
+        if (!run_n)         armed_q <= 1'b0;
+        else if (end_event) armed_q <= 1'b0;
+        else                armed_q <= ~fire_q & ~restart_q;
 
     // While RESTART is set the peak detector's inputs are crossed, so the
     // firing edge is the fall of PK. The clock change when RESTART clears
@@ -56,9 +60,10 @@ module lh_seq (
     // PK bounce during the one-shot would otherwise clock it back low.
     assign fire_clock = pk ^ restart_q;
 
-    always_ff @(posedge fire_clock or negedge idle_n)
-        if (!idle_n) fire_q <= 1'b0;
-        else         fire_q <= fire_q | armed_q | restart_q;
+    always_ff @(posedge fire_clock or negedge run_n or posedge end_event)
+        if (!run_n)         fire_q <= 1'b0;
+        else if (end_event) fire_q <= 1'b0;
+        else                fire_q <= fire_q | armed_q | restart_q;
 
     assign s1_hold = ~polarity | ~run_n;
     assign sn_hold =  polarity | ~run_n;

@@ -120,7 +120,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 | Command | What it does |
 |---|---|
 | `make harvest` | installs the Python packages, builds the sequencer, draws lh_dcmp and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (8 to 15 CPU minutes) |
-| `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbench in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
+| `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbenches in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
 | `make crossings` | each cell's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make layout` | draws lh_dcmp with Magic from the PDK's device generators (build/layout/lh_dcmp.gds); `make layout-check` runs its DRC and LVS, `make layout-extract` its extraction and `make layout-image` writes doc/lh_dcmp.png |
 | `make sweeps` | the restart and interlock sweeps of the design review on the whole chip, outside CI (run in part, at slow only: doc/sweeps.md and signoff/pending) |
@@ -149,5 +149,5 @@ lh_dcmp is drawn by layout/lh_dcmp.tcl, a Magic script that places every device 
 | layout/ | the Magic script that draws lh_dcmp and the script that writes its picture |
 | sweeps/ | the configuration, script and summary of the restart and interlock sweeps |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements, the sequencer testbench and the planted faults |
+| tests/ | tests of the measurements, the sequencer testbenches (in a behavioural harvester, and a reset with END held high) and the planted faults |
 | doc/ | the design review, the design failures met so far, the crossings, the energy budget as measured, the recorded attempts on rows out of reach, the CPU of the CI run and the picture of lh_dcmp |

@@ -212,3 +212,7 @@ For the noise run of design review R12, CP_PK's input-referred noise at fast was
 
 With lh_dcmp's on path resized for the drawn wiring and lh_peak's restart clamp switched by risen, the 0.35 V run at slow and 4.5 V (`signoff sim signoff/leeharv.toml harvest_0v35 --corner slow --at vdd=4.5 --samples 0` at 6b0dc15) had no event at the first peak, and the bench stopped on its measure of the first event. Its deck, run again to 4.6 ms with more nodes written, showed the restart hold ending at 3.763 ms with PZT held and LX released through the slow path, both of LX's switches off (G_D at the battery, G_LS at VSS) and LX at -17 uV. At 3.99043 ms, after a 10.7 us step, ngspice accepted a point at which LX had risen to 0.38 V within 22 ns, and 2.26 V 50 ns later, with VBATP carrying a few uA. LX then crept up to 2.8 V over the next 0.6 ms and followed the transducer from there, 3 V above ground, so the chip saw no peak. The same run with only the lh_peak change (the earlier lh_dcmp) decided at the first peak, but two of its first five slow seeds at 4.5 V had LX thrown onto its junction at -0.566 V at the end of the hold instead; with only the lh_dcmp change, the restart event fired at the end of the hold as it did at fast. Whether an inductor current left in the loop at the release throws the free pin, or the simulator does, is not traced yet. The rows at slow and 4.5 V stay in signoff/pending.
 
+
+## Sequencer left unknown by a reset with END already high
+
+A reset test of lh_seq alone in Icarus, with the inputs that the chip gives it, failed: END high from time zero (lh_drv holds END while both HOLDs are high and through the restart hold), a RESET_N pulse, and PK moving once during the restart hold. FIRE and ARMED stayed unknown through the reset, and the first PK edge in the hold took FIRE from x to 0. That fall clocked the polarity and restart flops, so RESTART cleared and POL toggled with no fire, and the crossed restart decision never fired (tests/lh_seq_reset_tb.sv: 18 failed checks, 4 unknown outputs and 2 moves with no fire). Both flops were cleared only on a fall of run_n & ~END, which has no fall while END stays high. The mapped netlist passed the same test, because its dfrtp cells reset on the level, and the sequencer testbench let END fall during its reset, so neither had shown it. Both flops now take the fall of run_n and the rise of END as clear events. Synthesis merges the two into the one reset pin of each cell, so the mapped netlist has the same 15 cells and connections as before; the synthesis script merges the clear that dfflibmap builds for each flop before abc maps it.

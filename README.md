@@ -24,7 +24,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. signoff marks a figure "on the schematic" while any cell of its bench runs from a schematic, and its notes name those cells; lh_dcmp is never among them, so the efficiency and reverse-charge rows are judged on the extracted comparators. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit fefed65, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit f25f1b4, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Run: `signoff run signoff/leeharv.toml` on commit fefed65, verdict OPEN.
 | net energy into the battery per vibration cycle, 1.2 V peaks, 3.6 V battery, transistors | at least 0 | 21.698 | nJ | fast vdd=3.6 | 21.698 | 23.299 | met on the schematic |
 | net energy per cycle over 1/2 C_PZT Vpeak^2 per peak, 1.2 V peaks, 3.6 V battery, both rails, extracted comparators | at least 60 | 76.597 | % | fast vdd=3.6 | 76.597 | 81.334 | met on the schematic |
 | stretch goal at the typical corner, transistors | at least 75 | 81.285 | % | tt vdd=3.6 | 81.285 | 81.285 | met on the schematic (stretch) |
-| net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 | 0.49483 | nJ | fast vdd=2.7 | 0.49483 | 1.1159 | met on the schematic |
+| net energy per cycle, 0.35 V peaks, 2.7 V battery, both rails counted, transistors | at least 0 | 0.49484 | nJ | fast vdd=2.7 | 0.49484 | 1.1159 | met on the schematic |
 | C_PZT voltage left after energizing, share of its peak, 1.2 V peaks | at most 20 | 3.8888 | % | slow vdd=3.6 | 1.012 | 3.8888 | met on the schematic |
 | C_PZT voltage left after energizing, share of its peak, 0.35 V peaks | at most 20 |  | % |  |  |  | not measured |
 | energizing start after each transducer peak, 0.35 V peaks | at most 0.5 |  | ms |  |  |  | not measured |
@@ -41,7 +41,7 @@ Run: `signoff run signoff/leeharv.toml` on commit fefed65, verdict OPEN.
 | missed peaks, 0.35 V peaks, mismatch at slow, 2.7 V, 0 C | at most 0 | 0 |  | slow vdd=2.7 sample 1 | 0 | 0 | met on the schematic |
 | charge pulled back from the battery at diode turn-off over forward charge, 0.35 V peaks, extracted comparators | at most 2 |  | % |  |  |  | not measured |
 | reverse charge, 0.35 V peaks, mismatch at slow, 0 C, extracted comparators | at most 2 |  | % |  |  |  | not measured |
-| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 17.146 | nA | tt vdd=3.6 | 17.146 | 17.146 | met on the schematic |
+| supply current between events, VBAT, VBATP and VDD together, 3.6 V, 27 C | at most 40 | 32.776 | nA | tt vdd=3.6 | 32.776 | 32.776 | met on the schematic |
 | bias settled after the supply ramp | at most 5 | 0.52963 | ms | slow | 0.30968 | 0.52963 | met on the schematic |
 | real-number model against transistors, net energy per cycle, 1.2 V peaks, 3.6 V battery | at most 10 |  | % |  |  |  | not measured |
 | self-checking sequencer bench around the model, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -60,6 +60,7 @@ Run: `signoff run signoff/leeharv.toml` on commit fefed65, verdict OPEN.
 | energizing start after the first peak after reset, 0.35 V peaks | at most 0.35 |  | ms |  |  |  | not measured |
 | the same, mismatch at slow, 2.7 V | at most 0.35 | 0.33549 | ms | slow vdd=2.7 sample 3 | 0.13151 | 0.33549 | met on the schematic |
 | self-checking sequencer testbench in a behavioural harvester, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reset test with END high from time zero through a reset pulse and the restart hold, PK moving in the hold: failed checks, unknown outputs and moves of RESTART or POL with no fire, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | low-side gate fall into lh_power at the end of energizing | at most 20 | 1.1627 | ns | tt | 0.80039 | 1.1627 | met on the schematic |
 | released switch, time per decade of conductance from 1 kohm to 1 Mohm, fastest of three hand-overs with the HOLD changing 0.1, 1 and 5 us into them | at least 1 | 1.2067 | us | fast | 1.2067 | 1.3333 | met on the schematic |
 | the same, slowest of the three | at most 2 | 1.3513 | us | slow | 1.217 | 1.3513 | met on the schematic |

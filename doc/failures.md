@@ -216,3 +216,7 @@ With lh_dcmp's on path resized for the drawn wiring and lh_peak's restart clamp 
 ## Sequencer left unknown by a reset with END already high
 
 A reset test of lh_seq alone in Icarus, with the inputs that the chip gives it, failed: END high from time zero (lh_drv holds END while both HOLDs are high and through the restart hold), a RESET_N pulse, and PK moving once during the restart hold. FIRE and ARMED stayed unknown through the reset, and the first PK edge in the hold took FIRE from x to 0. That fall clocked the polarity and restart flops, so RESTART cleared and POL toggled with no fire, and the crossed restart decision never fired (tests/lh_seq_reset_tb.sv: 18 failed checks, 4 unknown outputs and 2 moves with no fire). Both flops were cleared only on a fall of run_n & ~END, which has no fall while END stays high. The mapped netlist passed the same test, because its dfrtp cells reset on the level, and the sequencer testbench let END fall during its reset, so neither had shown it. Both flops now take the fall of run_n and the rise of END as clear events. Synthesis merges the two into the one reset pin of each cell, so the mapped netlist has the same 15 cells and connections as before; the synthesis script merges the clear that dfflibmap builds for each flop before abc maps it.
+
+## Quiescent figure set by a flip of the mapped sequencer
+
+With the sequencer's clear of FIRE and ARMED rewritten, the mapped netlist kept its cells and connections, but two gates' inputs (the NOR2 and OR3 that read RESTART and FIRE) and the order of the cells changed. The quiescent row then read 32.8 nA at tt instead of 17.1 nA (CI run of f25f1b4, and `signoff sim signoff/leeharv.toml quiescent --corner tt` at f25f1b4 and at 40d5bcb). A copy of the deck at f25f1b4 with the sequencer's nodes written read the same 32.8 nA and showed why. At 3.499 ms, in a 33 ns step after a 20 us one, RESTART fell and rose again and POL toggled while FIRE stayed low, so the window was measured with POL 1 and RESTART set, a state that the sequencer cannot reach. A copy with reltol=1e-4 instead cleared RESTART alone at 3.496 ms and read 18.0 nA. This is the flip of the mapped kit-cell flops in whole-chip runs (design review R21), which the quiescent bench can still meet, since it keeps the mapped netlist; which state the flip leaves depends on the netlist's order. The row stays met in each case, but its figure is not that of the sequencer's true state. Not mended yet (signoff/pending, quiescent_seq_flip).

@@ -1,6 +1,6 @@
 # leeharv
 
-leeharv is a SKY130 hard macro that charges a 2.7 to 4.5 V battery from a piezoelectric transducer, with no rectifier and a single off-chip inductor. The transducer (20 nF) and the inductor (2 mH, 5 ohm) sit in series between the pins PZT and LX. During each half of the vibration one pin is grounded and the other follows the transducer. At the voltage peak the second pin is grounded too, for a quarter LC period, so that C_PZT empties into the inductor. The pin is then released and the inductor pushes its current into the battery through a synchronous diode, a PMOS switch driven by a common-gate comparator that wakes only for its own delivery. Both polarities are harvested, and neither pin is driven below ground.
+leeharv is a SKY130 hard macro that charges a 2.7 to 4.5 V battery from a piezoelectric transducer, with no rectifier and a single off-chip inductor. The transducer (20 nF) and the inductor (2 mH, 5 ohm) sit in series between the pins PZT and LX. During each half of the vibration one pin is grounded and the other follows the transducer. At the voltage peak the second pin is grounded too, for a quarter LC period, so that C_PZT empties into the inductor. The pin is then released and the inductor pushes its current into the battery through a synchronous diode, a PMOS switch driven by a common-gate comparator that wakes only for its own delivery. Both polarities are harvested, and neither pin is driven below ground. At 0.35 V peaks the net is positive with a 2.7 V battery but negative with a 4.5 V one (1.04 and -0.84 nJ a cycle at tt in the CI run of f25f1b4; at 4.5 V also -2.30 nJ at fast and -0.60 to -0.67 nJ on the four slow seeds that gave a figure), because the controller's energy per event grows with the battery voltage (doc/energy.md).
 
 Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The phase sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim and Icarus in the whole-chip runs. Its mapped sky130_fd_sc_hd netlist runs in the quiescent bench, and at 0.35 V peaks it is replayed alone with the inputs that the sequencer saw in the chip, so that its 1.8 V energy is counted. After a reset, a test fire or a loss of bias both switches stay on for 2 to 4 ms before the free pin is released.
 
@@ -111,12 +111,12 @@ Run: `signoff run signoff/leeharv.toml` on commit f25f1b4, verdict OPEN.
 | VSS | ground | | |
 | RESET_N | input | VDD | low holds both pins at ground |
 | TRIM[3:0] | input | VDD | one-shot code, 0 shortest |
-| TEST_FIRE | input | VDD | fires the one-shot once and holds both switches |
+| TEST_FIRE | input | VDD | while high, fires the one-shot and holds both switches |
 | TEST_OUT | output | VDD | the one-shot pulse |
 
 ## Using it
 
-On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, the sky130A PDK under PDK_ROOT and the `signoff` command installed), two commands do all the set-up and the work. Check the project out under a path with no capital letters: ngspice lowercases its netlists, and the d_cosim model would not find the sequencer's Icarus image.
+On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, the sky130A PDK under PDK_ROOT and the `signoff` command installed), two commands do all the set-up and the work. Check the project out under a path with no capital letters: ngspice lowercases its netlists, and the d_cosim model would not find the sequencer's Icarus image. Every deck in which lh_dcmp delivers with free time steps, as in the harvest benches, runs with `.option trtol=1 chgtol=1e-16`: at looser settings, ngspice's defaults among them, its latches flip within one step and the delivery fails (doc/failures.md, "Simulator settings of the harvest runs"). The judged runs of the cell's own event bench hold the step to 1 ns instead.
 
 | Command | What it does |
 |---|---|
@@ -126,7 +126,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 | `make layout` | draws lh_dcmp with Magic from the PDK's device generators (build/layout/lh_dcmp.gds); `make layout-check` runs its DRC and LVS, `make layout-extract` its extraction and `make layout-image` writes doc/lh_dcmp.png |
 | `make sweeps` | the restart and interlock sweeps of the design review on the whole chip, outside CI (run in part, at slow only: doc/sweeps.md and signoff/pending) |
 
-The production trim is the same procedure that the harvest benches run: with TEST_FIRE pulsed once per code at 27 C and 3.6 V, TEST_OUT is timed for every TRIM code, and the code nearest 9.93 us is kept.
+The production trim is the same procedure that the harvest benches run: at 27 C and 3.6 V, TEST_FIRE is raised once per TRIM code, TEST_OUT is timed for each, and the code nearest 9.93 us is kept. TEST_FIRE is held high for longer than the widest one-shot (22 us in the harvest bench), because lh_oneshot resets its ramp when FIRE falls and TEST_OUT ends when TEST_FIRE falls; a shorter strobe would time itself, not the one-shot.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # leeharv
 
-leeharv is a SKY130 hard macro that charges a 2.7 to 4.5 V battery from a piezoelectric transducer, with no rectifier and a single off-chip inductor. The transducer (20 nF) and the inductor (2 mH, 5 ohm) sit in series between the pins PZT and LX. During each half of the vibration one pin is grounded and the other follows the transducer. At the voltage peak the second pin is grounded too, for a quarter LC period, so that C_PZT empties into the inductor. The pin is then released and the inductor pushes its current into the battery through a synchronous diode, a PMOS switch driven by a common-gate comparator that wakes only for its own delivery. Both polarities are harvested, and neither pin is driven below ground. At 0.35 V peaks the net is positive with a 2.7 V battery but negative with a 4.5 V one (1.04 and -0.84 nJ a cycle at tt in the CI run of f25f1b4; at 4.5 V also -2.30 nJ at fast and -0.60 to -0.67 nJ on the four slow seeds that gave a figure), because the controller's energy per event grows with the battery voltage (doc/energy.md).
+leeharv is a SKY130 hard macro that charges a 2.7 to 4.5 V battery from a piezoelectric transducer, with no rectifier and a single off-chip inductor. The transducer (20 nF) and the inductor (2 mH, 5 ohm) sit in series between the pins PZT and LX. During each half of the vibration one pin is grounded and the other follows the transducer. At the voltage peak the second pin is grounded too, for a quarter LC period, so that C_PZT empties into the inductor. The pin is then released and the inductor pushes its current into the battery through a synchronous diode, a PMOS switch driven by a common-gate comparator that wakes only for its own delivery. Both polarities are harvested, and neither pin is driven below ground. At 0.35 V peaks the net is positive with a 2.7 V battery but negative with a 4.5 V one (1.04 and -0.84 nJ a cycle at tt in the CI run of 83fd08b; at 4.5 V also -2.30 nJ at fast and -0.60 to -0.67 nJ on the four slow seeds that gave a figure), because the controller's energy per event grows with the battery voltage (doc/energy.md).
 
 Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The phase sequencer is synthesisable SystemVerilog, simulated inside ngspice through d_cosim and Icarus in the whole-chip runs. Its mapped sky130_fd_sc_hd netlist runs in the quiescent bench, and at 0.35 V peaks it is replayed alone with the inputs that the sequencer saw in the chip, so that its 1.8 V energy is counted. After a reset, a test fire or a loss of bias both switches stay on for 2 to 4 ms before the free pin is released.
 
@@ -24,7 +24,7 @@ Every analog cell is a hand-written SPICE subcircuit on the PDK's devices. The p
 The table below is written by `scripts/results_table.py` from the report of the sign-off run named in its first line. lh_dcmp, the two synchronous-diode comparators with their latches and gate drivers, is drawn, and every bench runs both of them from its extracted netlist (device parasitics and wiring capacitance, no resistance); every other cell runs from its schematic. signoff marks a figure "on the schematic" while any cell of its bench runs from a schematic, and its notes name those cells; lh_dcmp is never among them, so the efficiency and reverse-charge rows are judged on the extracted comparators. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 <!-- results begin -->
-Run: `signoff run signoff/leeharv.toml` on commit f25f1b4, verdict OPEN.
+Run: `signoff run signoff/leeharv.toml` on commit 83fd08b, verdict OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

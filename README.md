@@ -120,7 +120,7 @@ On a fresh machine of the project's kind (ngspice 45 with its Icarus bridge, Ica
 
 | Command | What it does |
 |---|---|
-| `make harvest` | installs the Python packages, builds the sequencer, draws lh_dcmp and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (8 to 15 CPU minutes) |
+| `make harvest` | installs the Python packages, builds the sequencer, draws lh_dcmp and runs the whole chip at 1.2 V peaks at the typical corner, printing its figures and the steps of each phase (the run took 1,125 CPU seconds, about 19 minutes, in the CI run of 83fd08b) |
 | `make check` | the test command that CI runs: the project's own tests (pytest, the sequencer testbenches in Icarus), then `signoff run` whole on every configuration in signoff/, then the CPU of each bench and signoff/pending |
 | `make crossings` | each cell's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make layout` | draws lh_dcmp with Magic from the PDK's device generators (build/layout/lh_dcmp.gds); `make layout-check` runs its DRC and LVS, `make layout-extract` its extraction and `make layout-image` writes doc/lh_dcmp.png |
